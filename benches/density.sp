@@ -1,0 +1,18 @@
+* revsd ones density at 0.25 V differential, 256 clocks after 16 warm-up clocks
+.param vin=0.25 test1=0 test0=0 warmup=16 count=256
+.include benches/modulator.inc
+
+.tran 200n {tstop}
+
+.control
+save v(clk) v(dout) v(vdd) i(vdd) v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin)
+run
+.include benches/report.inc
+
+* supply power over the window, bench bias current included
+meas tran idd avg i(vdd) from=$&t_window to=$&t_stop
+let p_uw = -1e6*vdd_v*idd
+echo "p_uw = $&p_uw"
+shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+.endc
+.end

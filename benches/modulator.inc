@@ -1,0 +1,53 @@
+* whole-modulator testbench, shared by the density, transfer, test-mode, offset and start-up decks
+
+.include spice/int1.sp
+.include spice/int2.sp
+.include spice/revsd.sp
+
+.param tclk={1/fclk}
+.param tw={(warmup + 0.25)*tclk}
+.param tstop={tw + count*tclk + 0.25*tclk}
+
+* supplies; the bench bias current is drawn from vdd, so i(vdd) holds it
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib vdd ibias {ibias}
+
+* input and reference through their source resistances
+vinp sinp 0 {vcm + vin/2}
+vinn sinn 0 {vcm - vin/2}
+rinp sinp vinp 1k
+rinn sinn vinn 1k
+vrfp srfp 0 {vrefp}
+vrfn srfn 0 {vrefn}
+vvcm svcm 0 {vcm}
+rrfp srfp vrefp 100
+rrfn srfn vrefn 100
+rvcm svcm vcm 100
+crfp vrefp 0 10p
+crfn vrefn 0 10p
+cvcm vcm 0 10p
+
+* clock with 2 ns edges, high first so that the first phase samples
+vclk clk 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2 - 2n} {tclk})
+
+vtest1 test1 0 {test1*vdd}
+vtest0 test0 0 {test0*vdd}
+
+xdut vinp vinn vrefp vrefn vcm clk test1 test0 ibias dout vdd vss revsd
+
+* next stage: the self-test counter's input and routing
+cdout dout 0 50f
+
+* start state: integrators at zero differential, cmfb nodes near their working point
+.ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}
+.ic v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm}
+.ic v(xdut.xint2.vgp)={1.8 - vdd/2} v(xdut.xint2.vgn)={1.8 - vdd/2}
+.ic v(dout)=0 v(xdut.qb)={vdd}
+
+* timing and input for .control, which cannot read parameters
+vptclk ptclk 0 {tclk}
+vptw ptw 0 {tw}
+vptstop ptstop 0 {tstop}
+vpwarm pwarm 0 {warmup}
+vpvin pvin 0 {vin}

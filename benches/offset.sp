@@ -1,0 +1,23 @@
+* int1 input-referred offset with TEST=01, 32 clocks from the start state
+.param vin=0 test1=0 test0=1 warmup=0 count=32
+.include benches/modulator.inc
+
+.tran 200n {32*tclk + 50n}
+
+.control
+save v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.x1p) v(xdut.x1n) v(ptclk)
+run
+
+* the 32nd integrating phase ends as the clock starts to rise
+let tsample = 32*v(ptclk)[0]
+let vgd = v(xdut.xint1.vgp) - v(xdut.xint1.vgn)
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+meas tran vg find vgd at=$&tsample
+meas tran x1 find x1d at=$&tsample
+let vos_mv = 1e3*vg
+let x1_mv = 1e3*x1
+echo "vos_mv = $&vos_mv"
+echo "x1_mv = $&x1_mv"
+shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+.endc
+.end

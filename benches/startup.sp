@@ -1,0 +1,44 @@
+* cmfb start-up of both integrators, cmfb nodes starting at the rail {rail}*vdd
+.param vin=0 test1=0 test0=0 warmup=0 count=64
+.include benches/modulator.inc
+.ic v(xdut.xint1.xota.cmfb)={rail*vdd} v(xdut.xint2.xota.cmfb)={rail*vdd}
+
+.tran 20n {tstop}
+
+.control
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk)
+run
+let tclk = v(ptclk)[0]
+
+* output common modes at the end of each integrating phase
+let cm1 = vector(64)
+let cm2 = vector(64)
+let k = 0
+while k < 64
+  let ts = (k + 1)*tclk - 5n
+  meas tran c1 find par('(v(xdut.x1p) + v(xdut.x1n))/2') at=$&ts
+  meas tran c2 find par('(v(xdut.x2p) + v(xdut.x2n))/2') at=$&ts
+  let cm1[k] = c1
+  let cm2[k] = c2
+  let k = k + 1
+end
+
+* clocks until both stay within 1 mV of where they end
+let k = 63
+let settled = 0
+while k >= 0
+  if abs(cm1[k] - cm1[63]) > 1m
+    let settled = k + 1
+    break
+  end
+  if abs(cm2[k] - cm2[63]) > 1m
+    let settled = k + 1
+    break
+  end
+  let k = k - 1
+end
+let drift_uv = 1e6*abs(cm1[63] - cm1[55]) + 1e6*abs(cm2[63] - cm2[55])
+echo "drift_uv = $&drift_uv"
+echo "clocks = $&settled"
+.endc
+.end

@@ -1,0 +1,21 @@
+* revsd, second-order single-bit modulator
+
+.subckt revsd VINP VINN VREFP VREFN VCM CLK TEST1 TEST0 IBIAS DOUT VDD VSS
+
+xclk CLK P1 P1D P2 P2D VDD VSS clkgen
+xctrl P1D P2D DOUT QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN VDD VSS ctrl
+xbias IBIAS ib1 ib2 VDD VSS bias
+
+xint1 VINP VINN VREFP VREFN VCM P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN ib1 x1p x1n VDD VSS int1
+xint2 x1p x1n VREFP VREFN VCM P1 P1D P2 P2D SDP SDN ib2 x2p x2n VDD VSS int2
+
+* evaluates in P1 while int2 holds, the latch keeps the bit through P2D
+xcomp x2p x2n P1 DOUT QB VDD VSS comp
+
+* estimated wiring between blocks
+cwx1p x1p VSS 20f
+cwx1n x1n VSS 20f
+cwx2p x2p VSS 10f
+cwx2n x2n VSS 10f
+
+.ends revsd
