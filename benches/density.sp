@@ -1,10 +1,11 @@
 * revsd ones density at 0.25 V differential, 256 clocks after 16 warm-up clocks
-.param vin=0.25 test1=0 test0=0 warmup=16 count=256
+.param vin=0.25 test1=0 test0=0 warmup=16 count=256 cmfb_start=0.65
 .include benches/modulator.inc
 
 .tran 200n {tstop}
 
 .control
+set num_threads=1
 save v(clk) v(dout) v(vdd) i(vdd) v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin)
 run
 .include benches/report.inc

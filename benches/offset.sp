@@ -1,10 +1,11 @@
 * int1 input-referred offset with TEST=01, 32 clocks from the start state
-.param vin=0 test1=0 test0=1 warmup=0 count=32
+.param vin=0 test1=0 test0=1 warmup=0 count=32 cmfb_start=0.65
 .include benches/modulator.inc
 
 .tran 200n {32*tclk + 50n}
 
 .control
+set num_threads=1
 save v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.x1p) v(xdut.x1n) v(ptclk)
 run
 

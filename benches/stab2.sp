@@ -97,6 +97,7 @@ cdrop1 dro1 opo1 1
 cdron1 dro1 ono1 1
 
 .control
+set num_threads=1
 set noaskquit
 
 * voltage injection

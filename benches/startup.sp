@@ -1,23 +1,25 @@
 * cmfb start-up of both integrators, cmfb nodes starting at the rail {rail}*vdd
-.param vin=0 test1=0 test0=0 warmup=0 count=64
+.param vin=0 test1=0 test0=0 warmup=0 count=64 cmfb_start={rail*vdd}
 .include benches/modulator.inc
-.ic v(xdut.xint1.xota.cmfb)={rail*vdd} v(xdut.xint2.xota.cmfb)={rail*vdd}
 
 .tran 20n {tstop}
 
 .control
+set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk)
 run
 let tclk = v(ptclk)[0]
 
 * output common modes at the end of each integrating phase
+let cmx1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cmx2 = (v(xdut.x2p) + v(xdut.x2n))/2
 let cm1 = vector(64)
 let cm2 = vector(64)
 let k = 0
 while k < 64
   let ts = (k + 1)*tclk - 5n
-  meas tran c1 find par('(v(xdut.x1p) + v(xdut.x1n))/2') at=$&ts
-  meas tran c2 find par('(v(xdut.x2p) + v(xdut.x2n))/2') at=$&ts
+  meas tran c1 find cmx1 at=$&ts
+  meas tran c2 find cmx2 at=$&ts
   let cm1[k] = c1
   let cm2[k] = c2
   let k = k + 1

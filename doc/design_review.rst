@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, and again
+later by reading the plan and the specification alone. Each finding below was worked
+through as a concrete case. The table keeps the failing case, its severity, the fix, the
+test or run that covers it, and where it stands in this tree. A state of "open" means
+the covering run exists but its row is not yet met everywhere, and the row is on the
+pending list of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - At ss_1v62_m20 with a -6 dBFS tone int1 swings to ±0.61 V a side. With the
+       output common mode at 0.9 V one output comes within 0.11 V of VDD and the loop
+       clips to 60 dB SNDR, which neither small packets nor the settling step show.
+     - blocking
+     - Both OTA outputs sit at VDD/2 through their SC CMFB. OTA1 keeps at least 40 dB
+       out to ±0.62 V a side, and the gain bench walks its packets across that swing.
+     - gain bench levels, sndr row at ss_1v62_m20
+     - open (model not built)
+   * - R2
+     - In P1 the integrator's feedback factor rises from about 0.6 to 0.87 and its load
+       falls, so an OTA designed for 60° in P2 keeps only 26 to 46° in P1.
+     - serious
+     - stab1 and stab2 break the loop in the P1 and the P2 network and report the lowest
+       of the differential and common-mode margins in each. The settle bench also
+       reports the recovery in P1 after int2's sampling unit lands from a reference.
+     - ota1_stability, ota2_stability rows, ``settle.ts_p1_us``
+     - met at typical
+   * - R3
+     - The integrators have no reset and the virtual grounds and CMFB nodes have no DC
+       path, so an operating point starts them wherever gmin leaves them. A window
+       that starts near saturation counts 161 ones at 0.25 V, 1.56 % off.
+     - serious
+     - Modulator runs start from ``.ic`` with the integrators at zero differential and
+       each CMFB node near its working point, then run 16 warm-up clocks. The startup
+       bench powers up with the CMFB nodes at either rail and must settle to 1 mV in 32
+       clocks.
+     - cmfb_startup row, density row
+     - met at typical
+   * - R4
+     - One CI run holds about 6,100 whole-modulator clocks, 25 to 43 minutes on 8 cores
+       before layout and flow.
+     - serious
+     - A 256-clock run at typical is held to 3 CPU-minutes, the transfer sweep has three
+       inputs and the second circuit fault aims at a short bench.
+     - ``density.cpu_s``, CI wall time in the README
+     - met at typical
+   * - R5
+     - At 0.25 V the ideal loop counts 163 ones against 163.56, -0.34 %. A signed figure
+       under a lone maximum passes any low density.
+     - serious
+     - ``err_pct``, ``err_fs_pct`` and ``vs_tr_pct`` are magnitudes. Signed copies carry
+       other names and no row.
+     - pytest of ``revsd.measure``
+     - fixed
+   * - R6
+     - 212 ones at +0.6 V is 0.52 % of the density span but 1.04 % of a 0.9 V full scale,
+       so the second reading fails a perfect loop.
+     - serious
+     - Percent of full scale is 100·\|Δd\| over the density span.
+     - pytest, 212 ones at +0.6 V give 0.52
+     - fixed
+   * - R7
+     - A 60 dB gain target was set for an x1/A0 term of ±2.25 mV, but from a zero start x1
+       sits within ±0.07 V at the end of the 32nd integrating phase.
+     - correction
+     - OTA1 targets 52 dB at mid-scale. The offset bench prints x1 at its sampling
+       instant.
+     - ``offset.x1_mv``
+     - fixed
+   * - R8
+     - A 50 mV packet at 60 dB moves the virtual ground by 50 µV, inside ngspice's
+       default tolerance of about 0.9 mV near 0.9 V.
+     - minor
+     - The gain deck sets reltol 1e-6 and vntol 1e-9 and sizes its packets for at least
+       20 µV at the virtual ground.
+     - ``gain.dvg_min_uv``
+     - fixed
+   * - R9
+     - The noise budget was taken at typical, but at ff_1v98_85 the MIM is 11 % low and
+       kT is highest, so the margin is 2.2 dB, not 2.9 dB.
+     - minor
+     - The budget is taken at ff_1v98_85 with the model's tone fixed on bin 67.
+     - model bench noise terms
+     - open (model not built)
+   * - R10
+     - P1 rises 15 to 30 ns after CLK and the comparator takes up to 50 ns more, so DOUT
+       is not valid 50 ns after CLK rises.
+     - minor
+     - DOUT is valid 100 ns after CLK rises and is sampled on CLK falling.
+     - density bench sampling, self-test constraints
+     - fixed in the benches, self-test open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R11
+     - int2's sampling unit carries int1's output common mode (VDD/2) in P1 and the
+       reference common mode (0.9 V) in P2. OTA2's CMFB holds only its output, so the
+       charge settles its inputs at 1.8 V - VDD/2, from 0.99 V at 1.62 V to 0.81 V at
+       1.98 V. No corner of the table pairs slow devices with the top of the supply.
+     - serious
+     - OTA2's input common mode is taken as 1.8 V - VDD/2. Its benches start its inputs
+       there, and a density run at slow, -20 °C and 1.98 V is a project row.
+     - density_slow_high_supply row, stab2 bench
+     - open
+   * - R12
+     - With +0.25 V left on the pins, a dead TEST=10 decode counts about 163.6 ones
+       against 160 and passes the 2 % row.
+     - serious
+     - The testmode bench leaves -0.6 V on the pins, where a dead decode gives a density
+       of 0.167.
+     - testmode row
+     - fixed
+   * - R13
+     - No row reads the bitstream with TEST=01. A dead decode that keeps sampling the
+       pins leaves the offset row unchanged.
+     - serious
+     - A project row counts TEST=01 ones over 256 clocks with -0.6 V on the pins, within
+       1 % of full scale of 1/2 at every corner.
+     - testmode_shorted row
+     - met at typical
