@@ -161,6 +161,13 @@ foreach name loop_p1_dm loop_p1_cm loop_p2_dm loop_p2_cm
     echo "error: no phase found for $name"
     quit 1
   end
+  * cph unwraps from the first point, which may sit a turn away
+  while phase_u > 0
+    let phase_u = phase_u - 360
+  end
+  while phase_u <= -360
+    let phase_u = phase_u + 360
+  end
   let pm_{$name} = 180 + phase_u
   let fu_{$name} = fu
   let dc_{$name} = db(gain_low)

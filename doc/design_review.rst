@@ -38,7 +38,7 @@ First review
        of the differential and common-mode margins in each. The settle bench also
        reports the recovery in P1 after int2's sampling unit lands from a reference.
      - ota1_stability, ota2_stability rows, ``settle.ts_p1_us``
-     - met at typical
+     - met at every corner
    * - R3
      - The integrators have no reset and the virtual grounds and CMFB nodes have no DC
        path, so an operating point starts them wherever gmin leaves them. A window
@@ -49,7 +49,7 @@ First review
        bench powers up with the CMFB nodes at either rail and must settle to 1 mV in 32
        clocks.
      - cmfb_startup row, density row
-     - met at typical
+     - met at every corner
    * - R4
      - One CI run holds about 6,100 whole-modulator clocks, 25 to 43 minutes on 8 cores
        before layout and flow.
@@ -57,7 +57,7 @@ First review
      - A 256-clock run at typical is held to 3 CPU-minutes, the transfer sweep has three
        inputs and the second circuit fault aims at a short bench.
      - ``density.cpu_s``, CI wall time in the README
-     - met at typical
+     - open, about 230 CPU-seconds for 272 clocks alone against 180
    * - R5
      - At 0.25 V the ideal loop counts 163 ones against 163.56, -0.34 %. A signed figure
        under a lone maximum passes any low density.
@@ -126,7 +126,7 @@ Second review
      - OTA2's input common mode is taken as 1.8 V - VDD/2. Its benches start its inputs
        there, and a density run at slow, -20 °C and 1.98 V is a project row.
      - density_slow_high_supply row, stab2 bench
-     - open
+     - met
    * - R12
      - With +0.25 V left on the pins, a dead TEST=10 decode counts about 163.6 ones
        against 160 and passes the 2 % row.
@@ -142,4 +142,4 @@ Second review
      - A project row counts TEST=01 ones over 256 clocks with -0.6 V on the pins, within
        1 % of full scale of 1/2 at every corner.
      - testmode_shorted row
-     - met at typical
+     - met at every corner

@@ -20,6 +20,7 @@ C {lab_pin.sym} 20 370 2 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 430 2 0 {name=l2 lab=clkb}
 C {lab_pin.sym} -20 400 0 0 {name=l3 lab=CLK}
 C {lab_pin.sym} 20 400 2 0 {name=l4 lab=VDD}
+T {twice the nmos width for equal edges} 90 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MNIN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -28,6 +29,7 @@ C {lab_pin.sym} 440 370 2 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 440 430 2 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 400 400 0 0 {name=l7 lab=CLK}
 C {lab_pin.sym} 440 400 2 0 {name=l8 lab=VSS}
+T {minimum, drives one nor input} 510 390 0 0 0.2 0.2 {}
 T {phase 1: gate and gap delay} -40 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPG1A W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,6 +48,7 @@ C {lab_pin.sym} 440 770 2 0 {name=l13 lab=g1_s}
 C {lab_pin.sym} 440 830 2 0 {name=l14 lab=g1}
 C {lab_pin.sym} 400 800 0 0 {name=l15 lab=P2D}
 C {lab_pin.sym} 440 800 2 0 {name=l16 lab=VDD}
+T {as the other series pmos} 510 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=MNG1A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,6 +57,7 @@ C {lab_pin.sym} 860 770 2 0 {name=l17 lab=g1}
 C {lab_pin.sym} 860 830 2 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l19 lab=clkb}
 C {lab_pin.sym} 860 800 2 0 {name=l20 lab=VSS}
+T {minimum} 930 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MNG1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,6 +66,7 @@ C {lab_pin.sym} 1280 770 2 0 {name=l21 lab=g1}
 C {lab_pin.sym} 1280 830 2 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1240 800 0 0 {name=l23 lab=P2D}
 C {lab_pin.sym} 1280 800 2 0 {name=l24 lab=VSS}
+T {minimum} 1350 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPS1 W=0.42 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,6 +102,7 @@ C {lab_pin.sym} 1280 1170 2 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1280 1230 2 0 {name=l38 lab=f1}
 C {lab_pin.sym} 1240 1200 0 0 {name=l39 lab=s1}
 C {lab_pin.sym} 1280 1200 2 0 {name=l40 lab=VDD}
+T {twice the nmos width for equal edges} 1350 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNF1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,6 +120,7 @@ C {lab_pin.sym} 440 1570 2 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 440 1630 2 0 {name=l46 lab=b1}
 C {lab_pin.sym} 400 1600 0 0 {name=l47 lab=f1}
 C {lab_pin.sym} 440 1600 2 0 {name=l48 lab=VDD}
+T {twice the nmos width for equal edges} 510 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=MNB1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -122,6 +129,7 @@ C {lab_pin.sym} 860 1570 2 0 {name=l49 lab=b1}
 C {lab_pin.sym} 860 1630 2 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 820 1600 0 0 {name=l51 lab=f1}
 C {lab_pin.sym} 860 1600 2 0 {name=l52 lab=VSS}
+T {taper of two to the driver} 930 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=MPO1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,6 +138,7 @@ C {lab_pin.sym} 1280 1570 2 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1280 1630 2 0 {name=l54 lab=P1}
 C {lab_pin.sym} 1240 1600 0 0 {name=l55 lab=b1}
 C {lab_pin.sym} 1280 1600 2 0 {name=l56 lab=VDD}
+T {twice the nmos width for equal edges} 1350 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNO1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,6 +184,7 @@ C {lab_pin.sym} 1280 2370 2 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1280 2430 2 0 {name=l74 lab=fd1}
 C {lab_pin.sym} 1240 2400 0 0 {name=l75 lab=sd1}
 C {lab_pin.sym} 1280 2400 2 0 {name=l76 lab=VDD}
+T {twice the nmos width for equal edges} 1350 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MNFD1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -192,6 +202,7 @@ C {lab_pin.sym} 440 2770 2 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 440 2830 2 0 {name=l82 lab=bd1}
 C {lab_pin.sym} 400 2800 0 0 {name=l83 lab=fd1}
 C {lab_pin.sym} 440 2800 2 0 {name=l84 lab=VDD}
+T {twice the nmos width for equal edges} 510 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2800 0 0 {name=MNBD1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,6 +211,7 @@ C {lab_pin.sym} 860 2770 2 0 {name=l85 lab=bd1}
 C {lab_pin.sym} 860 2830 2 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 820 2800 0 0 {name=l87 lab=fd1}
 C {lab_pin.sym} 860 2800 2 0 {name=l88 lab=VSS}
+T {taper to the driver} 930 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2800 0 0 {name=MPOD1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,6 +220,7 @@ C {lab_pin.sym} 1280 2770 2 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1280 2830 2 0 {name=l90 lab=P1D}
 C {lab_pin.sym} 1240 2800 0 0 {name=l91 lab=bd1}
 C {lab_pin.sym} 1280 2800 2 0 {name=l92 lab=VDD}
+T {twice the nmos width for equal edges} 1350 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MNOD1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -235,6 +248,7 @@ C {lab_pin.sym} 440 3570 2 0 {name=l101 lab=g2_s}
 C {lab_pin.sym} 440 3630 2 0 {name=l102 lab=g2}
 C {lab_pin.sym} 400 3600 0 0 {name=l103 lab=P1D}
 C {lab_pin.sym} 440 3600 2 0 {name=l104 lab=VDD}
+T {as the other series pmos} 510 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 3600 0 0 {name=MNG2A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -243,6 +257,7 @@ C {lab_pin.sym} 860 3570 2 0 {name=l105 lab=g2}
 C {lab_pin.sym} 860 3630 2 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 820 3600 0 0 {name=l107 lab=CLK}
 C {lab_pin.sym} 860 3600 2 0 {name=l108 lab=VSS}
+T {minimum} 930 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3600 0 0 {name=MNG2B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,6 +266,7 @@ C {lab_pin.sym} 1280 3570 2 0 {name=l109 lab=g2}
 C {lab_pin.sym} 1280 3630 2 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 1240 3600 0 0 {name=l111 lab=P1D}
 C {lab_pin.sym} 1280 3600 2 0 {name=l112 lab=VSS}
+T {minimum} 1350 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MPS2 W=0.42 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,6 +302,7 @@ C {lab_pin.sym} 1280 3970 2 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 1280 4030 2 0 {name=l126 lab=f2}
 C {lab_pin.sym} 1240 4000 0 0 {name=l127 lab=s2}
 C {lab_pin.sym} 1280 4000 2 0 {name=l128 lab=VDD}
+T {twice the nmos width for equal edges} 1350 3990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4400 0 0 {name=MNF2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,6 +320,7 @@ C {lab_pin.sym} 440 4370 2 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 440 4430 2 0 {name=l134 lab=b2}
 C {lab_pin.sym} 400 4400 0 0 {name=l135 lab=f2}
 C {lab_pin.sym} 440 4400 2 0 {name=l136 lab=VDD}
+T {twice the nmos width for equal edges} 510 4390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 4400 0 0 {name=MNB2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -311,6 +329,7 @@ C {lab_pin.sym} 860 4370 2 0 {name=l137 lab=b2}
 C {lab_pin.sym} 860 4430 2 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 820 4400 0 0 {name=l139 lab=f2}
 C {lab_pin.sym} 860 4400 2 0 {name=l140 lab=VSS}
+T {taper of two to the driver} 930 4390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 4400 0 0 {name=MPO2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -319,6 +338,7 @@ C {lab_pin.sym} 1280 4370 2 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 1280 4430 2 0 {name=l142 lab=P2}
 C {lab_pin.sym} 1240 4400 0 0 {name=l143 lab=b2}
 C {lab_pin.sym} 1280 4400 2 0 {name=l144 lab=VDD}
+T {twice the nmos width for equal edges} 1350 4390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4800 0 0 {name=MNO2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -364,6 +384,7 @@ C {lab_pin.sym} 1280 5170 2 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 1280 5230 2 0 {name=l162 lab=fd2}
 C {lab_pin.sym} 1240 5200 0 0 {name=l163 lab=sd2}
 C {lab_pin.sym} 1280 5200 2 0 {name=l164 lab=VDD}
+T {twice the nmos width for equal edges} 1350 5190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5600 0 0 {name=MNFD2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -381,6 +402,7 @@ C {lab_pin.sym} 440 5570 2 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 440 5630 2 0 {name=l170 lab=bd2}
 C {lab_pin.sym} 400 5600 0 0 {name=l171 lab=fd2}
 C {lab_pin.sym} 440 5600 2 0 {name=l172 lab=VDD}
+T {twice the nmos width for equal edges} 510 5590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 5600 0 0 {name=MNBD2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -389,6 +411,7 @@ C {lab_pin.sym} 860 5570 2 0 {name=l173 lab=bd2}
 C {lab_pin.sym} 860 5630 2 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 820 5600 0 0 {name=l175 lab=fd2}
 C {lab_pin.sym} 860 5600 2 0 {name=l176 lab=VSS}
+T {taper to the driver} 930 5590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 5600 0 0 {name=MPOD2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -397,6 +420,7 @@ C {lab_pin.sym} 1280 5570 2 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 1280 5630 2 0 {name=l178 lab=P2D}
 C {lab_pin.sym} 1240 5600 0 0 {name=l179 lab=bd2}
 C {lab_pin.sym} 1280 5600 2 0 {name=l180 lab=VDD}
+T {twice the nmos width for equal edges} 1350 5590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 6000 0 0 {name=MNOD2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -35,7 +35,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 290 2 0 {name=l9 lab=TAIL}
-C {lab_pin.sym} -20 320 0 0 {name=l10 lab=CLK}
+C {lab_pin.sym} -20 320 0 0 {name=l10 lab=tail_en}
 C {lab_pin.sym} 20 350 2 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 320 2 0 {name=l12 lab=VSS}
 T {w/l 0.5/1: about 20 ua, so the pair integrates for a few ns} 90 310 0 0 0.2 0.2 {}
@@ -82,25 +82,25 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 30 2 0 {name=l29 lab=LP}
-C {lab_pin.sym} 820 0 0 0 {name=l30 lab=CLK}
+C {lab_pin.sym} 820 0 0 0 {name=l30 lab=rst}
 C {lab_pin.sym} 860 -30 2 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 860 0 2 0 {name=l32 lab=VDD}
-T {minimum: precharge in p2} 930 -10 0 0 0.2 0.2 {}
+T {minimum: precharge in p2, once the tail is off} 930 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 160 0 0 {name=MRSTLN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 190 2 0 {name=l33 lab=LN}
-C {lab_pin.sym} 820 160 0 0 {name=l34 lab=CLK}
+C {lab_pin.sym} 820 160 0 0 {name=l34 lab=rst}
 C {lab_pin.sym} 860 130 2 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 860 160 2 0 {name=l36 lab=VDD}
-T {minimum: precharge in p2} 930 150 0 0 0.2 0.2 {}
+T {minimum: precharge in p2, once the tail is off} 930 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 320 0 0 {name=MRSTDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 350 2 0 {name=l37 lab=DP}
-C {lab_pin.sym} 820 320 0 0 {name=l38 lab=CLK}
+C {lab_pin.sym} 820 320 0 0 {name=l38 lab=rst}
 C {lab_pin.sym} 860 290 2 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 860 320 2 0 {name=l40 lab=VDD}
 T {minimum: clears pair drain memory} 930 310 0 0 0.2 0.2 {}
@@ -109,7 +109,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 510 2 0 {name=l41 lab=DN}
-C {lab_pin.sym} 820 480 0 0 {name=l42 lab=CLK}
+C {lab_pin.sym} 820 480 0 0 {name=l42 lab=rst}
 C {lab_pin.sym} 860 450 2 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 860 480 2 0 {name=l44 lab=VDD}
 T {minimum: clears pair drain memory} 930 470 0 0 0.2 0.2 {}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 1660 480 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 1700 510 2 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1700 480 2 0 {name=l92 lab=VSS}
 T {same as msetqNA} 1770 470 0 0 0.2 0.2 {}
-T {} 2060 -120 0 0 0.3 0.3 {}
+T {reset side} 2060 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MRESQBPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -264,8 +264,153 @@ T {latch node load} 2500 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} 2540 30 0 0 {name=l110 lab=VSS}
-T {about 100 ff: the latch can no longer flip on the reset edge or under a coarse time step} 2630 -10 0 0 0.2 0.2 {}
+T {about 100 ff: steadies the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 130 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} 2540 190 2 0 {name=l112 lab=VSS}
 T {matches clp} 2630 150 0 0 0.2 0.2 {}
+T {tail and reset never overlap} 2900 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=MCKP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 370 2 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 2920 430 2 0 {name=l202 lab=ck_b}
+C {lab_pin.sym} 2880 400 0 0 {name=l203 lab=CLK}
+C {lab_pin.sym} 2920 400 2 0 {name=l204 lab=VDD}
+T {l 1: about 1 ns of delay} 2990 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCKN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3340 370 2 0 {name=l205 lab=ck_b}
+C {lab_pin.sym} 3340 430 2 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 3300 400 0 0 {name=l207 lab=CLK}
+C {lab_pin.sym} 3340 400 2 0 {name=l208 lab=VSS}
+T {l 1: about 1 ns of delay} 3410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 400 0 0 {name=MCKP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3760 370 2 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 3760 430 2 0 {name=l210 lab=ck_d}
+C {lab_pin.sym} 3720 400 0 0 {name=l211 lab=ck_b}
+C {lab_pin.sym} 3760 400 2 0 {name=l212 lab=VDD}
+T {as mckp1} 3830 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 400 0 0 {name=MCKN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4180 370 2 0 {name=l213 lab=ck_d}
+C {lab_pin.sym} 4180 430 2 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 4140 400 0 0 {name=l215 lab=ck_b}
+C {lab_pin.sym} 4180 400 2 0 {name=l216 lab=VSS}
+T {as mckn1} 4250 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 560 0 0 {name=MTNPA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 530 2 0 {name=l217 lab=VDD}
+C {lab_pin.sym} 2920 590 2 0 {name=l218 lab=ten_b}
+C {lab_pin.sym} 2880 560 0 0 {name=l219 lab=CLK}
+C {lab_pin.sym} 2920 560 2 0 {name=l220 lab=VDD}
+T {minimum} 2990 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3320 560 0 0 {name=MTNPB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3340 530 2 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 3340 590 2 0 {name=l222 lab=ten_b}
+C {lab_pin.sym} 3300 560 0 0 {name=l223 lab=ck_d}
+C {lab_pin.sym} 3340 560 2 0 {name=l224 lab=VDD}
+T {minimum} 3410 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 560 0 0 {name=MTNNA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3760 530 2 0 {name=l225 lab=ten_b}
+C {lab_pin.sym} 3760 590 2 0 {name=l226 lab=tn_m}
+C {lab_pin.sym} 3720 560 0 0 {name=l227 lab=CLK}
+C {lab_pin.sym} 3760 560 2 0 {name=l228 lab=VSS}
+T {series pair twice minimum} 3830 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 560 0 0 {name=MTNNB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4180 530 2 0 {name=l229 lab=tn_m}
+C {lab_pin.sym} 4180 590 2 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 4140 560 0 0 {name=l231 lab=ck_d}
+C {lab_pin.sym} 4180 560 2 0 {name=l232 lab=VSS}
+T {as mtnna} 4250 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 720 0 0 {name=MTEP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 690 2 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 2920 750 2 0 {name=l234 lab=tail_en}
+C {lab_pin.sym} 2880 720 0 0 {name=l235 lab=ten_b}
+C {lab_pin.sym} 2920 720 2 0 {name=l236 lab=VDD}
+T {drives one tail gate} 2990 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 720 0 0 {name=MTEN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3340 690 2 0 {name=l237 lab=tail_en}
+C {lab_pin.sym} 3340 750 2 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 3300 720 0 0 {name=l239 lab=ten_b}
+C {lab_pin.sym} 3340 720 2 0 {name=l240 lab=VSS}
+T {minimum, turns the tail off first} 3410 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 720 0 0 {name=MRNPA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3760 690 2 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 3760 750 2 0 {name=l242 lab=rn_s}
+C {lab_pin.sym} 3720 720 0 0 {name=l243 lab=CLK}
+C {lab_pin.sym} 3760 720 2 0 {name=l244 lab=VDD}
+T {series pair twice minimum} 3830 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 720 0 0 {name=MRNPB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4180 690 2 0 {name=l245 lab=rn_s}
+C {lab_pin.sym} 4180 750 2 0 {name=l246 lab=rst_n}
+C {lab_pin.sym} 4140 720 0 0 {name=l247 lab=ck_d}
+C {lab_pin.sym} 4180 720 2 0 {name=l248 lab=VDD}
+T {as mrnpa} 4250 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 880 0 0 {name=MRNNA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 850 2 0 {name=l249 lab=rst_n}
+C {lab_pin.sym} 2920 910 2 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 2880 880 0 0 {name=l251 lab=CLK}
+C {lab_pin.sym} 2920 880 2 0 {name=l252 lab=VSS}
+T {minimum} 2990 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 880 0 0 {name=MRNNB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3340 850 2 0 {name=l253 lab=rst_n}
+C {lab_pin.sym} 3340 910 2 0 {name=l254 lab=VSS}
+C {lab_pin.sym} 3300 880 0 0 {name=l255 lab=ck_d}
+C {lab_pin.sym} 3340 880 2 0 {name=l256 lab=VSS}
+T {minimum} 3410 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 880 0 0 {name=MRIP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3760 850 2 0 {name=l257 lab=VDD}
+C {lab_pin.sym} 3760 910 2 0 {name=l258 lab=rst}
+C {lab_pin.sym} 3720 880 0 0 {name=l259 lab=rst_n}
+C {lab_pin.sym} 3760 880 2 0 {name=l260 lab=VDD}
+T {drives four reset gates} 3830 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 880 0 0 {name=MRIN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4180 850 2 0 {name=l261 lab=rst}
+C {lab_pin.sym} 4180 910 2 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 4140 880 0 0 {name=l263 lab=rst_n}
+C {lab_pin.sym} 4180 880 2 0 {name=l264 lab=VSS}
+T {minimum} 4250 870 0 0 0.2 0.2 {}
