@@ -29,7 +29,8 @@ First review
      - Both OTA outputs sit at VDD/2 through their SC CMFB. OTA1 keeps at least 40 dB
        out to ±0.62 V a side, and the gain bench walks its packets across that swing.
      - gain bench levels, sndr row at ss_1v62_m20
-     - open (model not built)
+     - open, the model is not built and the gain bench reads 39.5 dB at +0.58 V a
+       side at ss_1v62_m20 and 85 °C, under the 40 dB design target
    * - R2
      - In P1 the integrator's feedback factor rises from about 0.6 to 0.87 and its load
        falls, so an OTA designed for 60° in P2 keeps only 26 to 46° in P1.
@@ -57,7 +58,7 @@ First review
      - A 256-clock run at typical is held to 3 CPU-minutes, the transfer sweep has three
        inputs and the second circuit fault aims at a short bench.
      - ``density.cpu_s``, CI wall time in the README
-     - open, about 230 CPU-seconds for 272 clocks alone against 180
+     - open, 578 CPU-seconds for 272 clocks at typical in CI against 180
    * - R5
      - At 0.25 V the ideal loop counts 163 ones against 163.56, -0.34 %. A signed figure
        under a lone maximum passes any low density.

@@ -25,29 +25,34 @@ P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, levels above in SPICE,
-estimated wire and bottom-plate loads), simulated by `signoff run signoff/revsd.toml` in
-CI unless the run column says otherwise. Nothing is extracted yet and the model is not
-built yet.
+Every figure below comes from the schematic (leaf cells from xschem, levels above in
+SPICE, estimated wire and bottom-plate loads) in the CI run of `signoff run
+signoff/revsd.toml` on commit "Comparator tail and reset no longer overlap". Nothing is
+extracted and the model is not built yet, so no figure comes from either.
 
-| figure | limit | result | corner | run |
-|---|---|---|---|---|
-| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.95 % (162 ones) | tt_1v80_27 | `signoff sim ... density` |
-| transfer error at -0.6, 0, +0.6 V | ≤ 1 % of full scale | see CI | tt_1v80_27 | CI |
-| supply power, bench bias counted | ≤ 150 µW | 29.2 µW | tt_1v80_27 | `signoff sim ... density` |
-| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 52.2 to 53.1 dB | tt_1v80_27, -20 to 85 °C | `signoff sim ... gain` |
-| OTA1 lowest phase margin | ≥ 45° | 72.6° | tt_1v80_27 | `signoff sim ... stab1` |
-| OTA2 lowest phase margin | ≥ 45° | 67.1° | tt_1v80_27 | `signoff sim ... stab2` |
-| int1 settling to 0.1 % (schematic) | ≤ 1.5 µs | 1.10 to 1.17 µs | tt_1v80_27 | `signoff sim ... settle` |
-| CMFB start-up from either rail | ≤ 32 clocks | 15 clocks | tt_1v80_27 | `signoff sim ... startup` |
+| figure | limit | result | corners |
+|---|---|---|---|
+| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.34 % (163 ones) | all three, and ss_1v62_m20 at 1.98 V |
+| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of full scale | 0.13 %, 0 %, 0.13 % | tt_1v80_27 |
+| TEST=10 density error against 5/8 | ≤ 2 % | 0 to 0.63 % | all three |
+| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of full scale | 0 % (128 ones) | all three |
+| supply power, bench bias counted | ≤ 150 µW | 28.7 µW | tt_1v80_27 |
+| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.9 to 53.3 dB | all three, -20 to 85 °C |
+| OTA1 lowest phase margin | ≥ 45° | 70.9° | all three, -20 to 85 °C |
+| OTA2 lowest phase margin | ≥ 45° | 65.8° | all three, -20 to 85 °C |
+| int1 settling to 0.1 % (schematic, not extracted) | ≤ 1.5 µs | 0.94 to 1.35 µs | all three, -20 to 85 °C |
+| CMFB start-up from either rail | ≤ 32 clocks | 12 to 18 clocks | all three |
+| int1 input offset, 3σ over 30 seeds | ±6 mV | ±7.38 mV, not met | tt_1v80_27 |
 
-Rows that are not met or not built yet are listed with their reasons in
+The sign-off ends SIGNOFF OPEN. The offset row, the model rows, the self-test logic and
+its flow, the int1 layout and the planted faults are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-The CPU time of a 256-clock run of the whole modulator (272 clocks with the warm-up) is
-printed by the density bench as `cpu_s`. A 24-clock run at typical took 48.9 CPU-seconds
-alone on this machine, about 2 s a clock, so a 256-clock run takes about 9 CPU-minutes
-against a budget of 3.
+The whole CI run took 29 minutes 51 seconds of wall time on 8 cores. The density bench
+prints the CPU time of its own ngspice process as `cpu_s`. A 256-clock run (272 clocks
+with the warm-up) at tt_1v80_27 took 578 CPU-seconds in CI, where eight runs share the
+cores, and 674 CPU-seconds when the same deck was run again alone on this machine. Both
+are well over the 3 CPU-minutes budgeted for it, which is still open.
 
 ## Use
 
