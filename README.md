@@ -48,7 +48,8 @@ The sign-off ends SIGNOFF OPEN. The offset row, the model rows, the self-test lo
 its flow, the int1 layout and the planted faults are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-The whole CI run took 29 minutes 51 seconds of wall time on 8 cores. The density bench
+The whole CI run took 29 minutes 51 seconds of wall time on 8 cores, and 36 minutes 42
+seconds when it was repeated on the same sources. The density bench
 prints the CPU time of its own ngspice process as `cpu_s`. A 256-clock run (272 clocks
 with the warm-up) at tt_1v80_27 took 578 CPU-seconds in CI, where eight runs share the
 cores, and 674 CPU-seconds when the same deck was run again alone on this machine. Both
