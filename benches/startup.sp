@@ -6,7 +6,7 @@
 
 .control
 set num_threads=1
-save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk) v(vdd)
 run
 let tclk = v(ptclk)[0]
 
@@ -40,6 +40,19 @@ while k >= 0
   let k = k - 1
 end
 let drift_uv = 1e6*abs(cm1[63] - cm1[55]) + 1e6*abs(cm2[63] - cm2[55])
+
+* a loop stuck away from VDD/2 also sits still, so it counts as never settled
+let half = v(vdd)[0]/2
+let cm1_offset_mv = 1e3*(cm1[63] - half)
+let cm2_offset_mv = 1e3*(cm2[63] - half)
+if abs(cm1_offset_mv) > 50
+  let settled = 64
+end
+if abs(cm2_offset_mv) > 50
+  let settled = 64
+end
+echo "cm1_offset_mv = $&cm1_offset_mv"
+echo "cm2_offset_mv = $&cm2_offset_mv"
 echo "drift_uv = $&drift_uv"
 echo "clocks = $&settled"
 .endc

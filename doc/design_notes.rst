@@ -82,3 +82,10 @@ Phase margin read a turn too high
    because ``cph`` unwraps the phase from its first point at 1 kHz, which lay a turn
    away. The benches now bring the phase at crossover into (-360°, 0°] before taking
    the margin, which reads 62° there.
+
+Start-up bench could not fail on a stuck loop
+   The start-up bench counted the clocks until each output common mode stayed within
+   1 mV of its own last value. A CMFB loop stuck at a rail also stays still, so it would
+   have read as settled at once. The bench now also prints each common mode's offset
+   from VDD/2 at the end, and a loop that ends more than 50 mV away counts as never
+   settled (64 clocks). At tt_1v80_27 the offsets are 5 mV for int1 and 8 mV for int2.
