@@ -34,7 +34,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l6 sim_pininfo=none lab=IB}
 C {lab_pin.sym} 20 -230 0 0 {name=l7 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 sim_pininfo=none lab=VDD}
 T {w/l 5/2: copies ib into mnb} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNB W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNB W=6 L=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,8 +42,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 sim_pininfo=none lab=vbn}
 C {lab_pin.sym} -20 100 0 0 {name=l10 sim_pininfo=none lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l11 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l12 sim_pininfo=none lab=VSS}
-T {w/l 4/8: reference for the sinks and the tail} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNT W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {w/l 6/7: 1 ua sets vbn for the tail, sinks and cmfb} 60 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNT W=36 L=7 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,9 +51,9 @@ C {lab_pin.sym} 20 270 0 0 {name=l13 sim_pininfo=none lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sim_pininfo=none lab=vbn}
 C {lab_pin.sym} 20 330 0 0 {name=l15 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l16 sim_pininfo=none lab=VSS}
-T {w/l 8/8: twice mnb} 60 290 0 0 0.2 0.2 {}
+T {w/l 36/7, 4 fingers: six mnb units, 6 ua} 60 290 0 0 0.2 0.2 {}
 T {input pair and mirrors} 660 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPDP W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPDP W=15 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 720 -370 0 0 {name=l17 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 680 -400 0 0 {name=l18 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 720 -430 0 0 {name=l19 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 720 -400 0 0 {name=l20 sim_pininfo=none lab=VDD}
-T {w/l 5/2: long for early voltage, fT sets the mirror pole} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPOP W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {w/l 15/2, 2 fingers: area for offset and flicker, mirror pole near 3x the p1 crossover} 760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPOP W=15 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -70,8 +70,8 @@ C {lab_pin.sym} 720 -170 0 0 {name=l21 sim_pininfo=none lab=OUTP}
 C {lab_pin.sym} 680 -200 0 0 {name=l22 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 720 -230 0 0 {name=l23 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 720 -200 0 0 {name=l24 sim_pininfo=none lab=VDD}
-T {w/l 5/2: 1:1 with the diode, mirror pole} 760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MNIP W=30 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {w/l 15/2, 2 fingers: 1:1 with the diode} 760 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MNIP W=120 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 720 70 0 0 {name=l25 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 680 100 0 0 {name=l26 sim_pininfo=none lab=INP}
 C {lab_pin.sym} 720 130 0 0 {name=l27 sim_pininfo=none lab=tail}
 C {lab_pin.sym} 720 100 0 0 {name=l28 sim_pininfo=none lab=VSS}
-T {w/l 30/2: weak inversion, area for flicker} 760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MNOP W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {w/l 120/2, 4 fingers: weak inversion, area for flicker} 760 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MNOP W=18 L=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 720 270 0 0 {name=l29 sim_pininfo=none lab=OUTP}
 C {lab_pin.sym} 680 300 0 0 {name=l30 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 720 330 0 0 {name=l31 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 720 300 0 0 {name=l32 sim_pininfo=none lab=VSS}
-T {w/l 4/8: narrow and long for early voltage} 760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPDN W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {w/l 18/7, 2 fingers: three mnb units, low vdsat for the output swing} 760 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPDN W=15 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1380 -400 0 0 {name=l34 sim_pininfo=none lab=mirn}
 C {lab_pin.sym} 1420 -430 0 0 {name=l35 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 1420 -400 0 0 {name=l36 sim_pininfo=none lab=VDD}
 T {as MPDP} 1460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPON W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPON W=15 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1380 -200 0 0 {name=l38 sim_pininfo=none lab=mirn}
 C {lab_pin.sym} 1420 -230 0 0 {name=l39 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 1420 -200 0 0 {name=l40 sim_pininfo=none lab=VDD}
 T {as MPOP} 1460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNIN W=30 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNIN W=120 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1380 100 0 0 {name=l42 sim_pininfo=none lab=INN}
 C {lab_pin.sym} 1420 130 0 0 {name=l43 sim_pininfo=none lab=tail}
 C {lab_pin.sym} 1420 100 0 0 {name=l44 sim_pininfo=none lab=VSS}
 T {as MNIP} 1460 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MNON W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MNON W=18 L=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,11 +163,11 @@ C {lab_pin.sym} 2120 130 0 0 {name=l63 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 2120 100 0 0 {name=l64 sim_pininfo=none lab=VSS}
 T {w 0.42: minimum} 2160 90 0 0 0.2 0.2 {}
 T {cmfb caps} 2760 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CCP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CCP W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 -430 0 0 {name=l65 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 2800 -370 0 0 {name=l66 sim_pininfo=none lab=OUTP}
-T {7x7: senses the output common mode} 2840 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CCN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {9x9: senses the output common mode against the large sink gates} 2840 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CCN W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 -280 0 0 {name=l67 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 2800 -220 0 0 {name=l68 sim_pininfo=none lab=OUTN}
 T {as CCP} 2840 -260 0 0 0.2 0.2 {}
