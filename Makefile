@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27
 
-.PHONY: all netlist typ corners layout model testmode test clean
+.PHONY: all netlist typ corners crossings layout model testmode test clean
 
 all: netlist
 
@@ -25,6 +25,10 @@ typ: netlist
 
 corners: netlist
 	signoff run signoff/revsd.toml -v
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: netlist
+	signoff sim benches/crossings.toml stab1 stab2 settle offset powerup $(if $(JOBS),-j $(JOBS))
 
 testmode: netlist
 	signoff sim signoff/revsd.toml shorted

@@ -29,7 +29,8 @@ crfn vrefn 0 10p
 cvcm vcm 0 10p
 
 * clock with 2 ns edges, high first so that the first phase samples
-vclk clk 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2 - 2n} {tclk})
+vclk sclk 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2 - 2n} {tclk})
+rclk sclk clk 100
 
 vtest1 test1 0 {test1*vdd}
 vtest0 test0 0 {test0*vdd}

@@ -1,4 +1,4 @@
-* int1 settling after a full-scale step, with bench phases, then its P1 recovery
+* int1 settling after a full-scale step, then its P1 recovery
 .include spice/int1.sp
 .include spice/int2.sp
 
@@ -21,53 +21,97 @@ crfp vrefp 0 10p
 crfn vrefn 0 10p
 cvcm vcm 0 10p
 
-* bench phases: sample +0.9 V, integrate 5 us with the dac at -vref, then 5 us of P1
-* with int2's cs arriving from vrefn; 2 ns edges, 8 ns delays, 15 ns gaps
+* CLK high samples +0.9 V, then held low for a 5 us P2 with the dac at -vref (Q = 0),
+* then high again for 5 us of P1 with int2's cs arriving from its own dac reference
 .param cmfb_start=0.65
-.param t1=2u t2={t1 + 25n} t3={t2 + 5u} t4={t3 + 25n} t5={t4 + 5u}
-vp1 p1 0 pwl(0 {vdd} {t1} {vdd} {t1 + 2n} 0 {t4} 0 {t4 + 2n} {vdd})
-vp1d p1d 0 pwl(0 {vdd} {t1 + 8n} {vdd} {t1 + 10n} 0 {t4 + 8n} 0 {t4 + 10n} {vdd})
-vsin sin 0 pwl(0 {vdd} {t1 + 8n} {vdd} {t1 + 10n} 0)
-vp2 p2 0 pwl(0 0 {t2} 0 {t2 + 2n} {vdd} {t3} {vdd} {t3 + 2n} 0)
-vp2d p2d 0 pwl(0 0 {t2 + 8n} 0 {t2 + 10n} {vdd} {t3 + 8n} {vdd} {t3 + 10n} 0)
-vsdn sdn 0 pwl(0 0 {t2 + 8n} 0 {t2 + 10n} {vdd} {t3 + 8n} {vdd} {t3 + 10n} 0)
-vsdp sdp 0 0
-vscm scm 0 0
-vscm4 scm4 0 0
-vsref sref 0 0
+.param t1=2u t3={t1 + 5u} t5={t3 + 5u}
+vclk sclk 0 pwl(0 {vdd} {t1} {vdd} {t1 + 2n} 0 {t3} 0 {t3 + 2n} {vdd})
+rclk sclk clk 100
+vq sq 0 0
+rq sq q 100
+vqb sqb 0 {vdd}
+rqb sqb qb 100
+vtest1 stest1 0 0
+rtest1 stest1 test1 100
+vtest0 stest0 0 0
+rtest0 stest0 test0 100
 
+* int1 in its place in the modulator, with int2 and the comparator as its load
+xclk clk p1 p1d p2 p2d vdd vss clkgen
+xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
 xint1 vinp vinn vrefp vrefn vcm p1 p1d p2 p2d sin scm scm4 sref sdp sdn ib1 x1p x1n vdd vss int1
 xint2 x1p x1n vrefp vrefn vcm p1 p1d p2 p2d sdp sdn ib2 x2p x2n vdd vss int2
-ccmp x2p vss 20f
-ccmn x2n vss 20f
+xcomp x2p x2n p1 dout doutb vdd vss comp
+cwx1p x1p vss 20f
+cwx1n x1n vss 20f
+cwx2p x2p vss 10f
+cwx2n x2n vss 10f
+cdout dout 0 50f
 
-* event times for .control
-vtp2d tp2d 0 {t2 + 9n}
-vtend2 tend2 0 {t3 - 5n}
-vtp1d tp1d 0 {t4 + 9n}
-vtend1 tend1 0 {t5 - 5n}
+* bench times for .control, which cannot read parameters
+vpt1 pt1 0 {t1}
+vpt3 pt3 0 {t3}
+vpt5 pt5 0 {t5}
 
 .ic v(x1p)={vdd/2} v(x1n)={vdd/2} v(xint1.vgp)={vcm} v(xint1.vgn)={vcm}
 .ic v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.vgp)={1.8 - vdd/2} v(xint2.vgn)={1.8 - vdd/2}
 .ic v(xint1.xota.cmfb)={cmfb_start} v(xint2.xota.cmfb)={cmfb_start}
+.ic v(dout)=0 v(doutb)={vdd}
 
 .tran 2n {t5}
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(tp2d) v(tend2) v(tp1d) v(tend1)
+save v(x1p) v(x1n) v(p2d) v(p1d) v(vdd) v(pt1) v(pt3) v(pt5)
 run
-let tp2d = v(tp2d)[0]
-let tend2 = v(tend2)[0]
-let tp1d = v(tp1d)[0]
-let tend1 = v(tend1)[0]
+let t1 = v(pt1)[0]
+let t3 = v(pt3)[0]
+let t5 = v(pt5)[0]
+let half = v(vdd)[0]/2
+let t_end = time[length(time) - 1]
+let run_end_us = 1e6*t_end
+echo "run_end_us = $&run_end_us"
 let x = v(x1p) - v(x1n)
 
-* integrating phase: band of 0.1 % of the step about the value at the end of P2
-meas tran xstart find x at=$&tp2d
+* phase edges from clkgen; 1 s marks an edge that was not found
+let tp2d = 1
+let tp1d = 1
+meas tran tp2d when v(p2d)=$&half rise=1
+meas tran tp1d when v(p1d)=$&half rise=1
+let p2d_delay_ns = 1e9*(tp2d - t1)
+let p1d_delay_ns = 1e9*(tp1d - t3)
+echo "p2d_delay_ns = $&p2d_delay_ns"
+echo "p1d_delay_ns = $&p1d_delay_ns"
+let edges = 1
+if tp2d <= t1
+  let edges = 0
+end
+if tp2d > t1 + 200n
+  let edges = 0
+end
+if tp1d <= t3
+  let edges = 0
+end
+if tp1d > t3 + 200n
+  let edges = 0
+end
+let tend2 = t3 - 5n
+let tend1 = t5 - 5n
+if edges = 0
+  echo "note: P2D or P1D did not rise within 200 ns of its CLK edge"
+  let tp2d = t1
+  let tp1d = t3
+end
+
+* integrating phase: band of 0.1 % of the step about the value at the end of P2. The step
+* starts from the value held at the end of P1, because the dac's kick through cs reaches
+* the output within a nanosecond of the P2D edge.
+let xstart = 1e3
+let xfinal = 1e3
+meas tran xstart find x at=$&t1
 meas tran xfinal find x at=$&tend2
 let band = 1e-3*abs(xfinal - xstart)
-let last = tp2d
+let last = tend2
 let i = length(time) - 1
 while i > 0
   if time[i] < tend2
@@ -84,11 +128,11 @@ end
 let ts_us = (last - tp2d)*1e6
 let step_mv = (xfinal - xstart)*1e3
 echo "step_mv = $&step_mv"
-echo "ts_us = $&ts_us"
 
 * sampling phase: same band about the value at the end of P1
+let xhold = 1e3
 meas tran xhold find x at=$&tend1
-let last = tp1d
+let last = tend1
 let i = length(time) - 1
 while i > 0
   if time[i] < tend1
@@ -103,6 +147,37 @@ while i > 0
   let i = i - 1
 end
 let ts_p1_us = (last - tp1d)*1e6
+
+* a run cut short, a missing edge or a failed measure reads as never settled
+let complete = 1
+if t_end < t5*(1 - 1e-6)
+  echo "note: the transient ended at $&run_end_us us, short of its stop time"
+  let complete = 0
+end
+if edges = 0
+  let complete = 0
+end
+if abs(xstart) > 10
+  let complete = 0
+end
+if abs(xfinal) > 10
+  let complete = 0
+end
+if abs(xhold) > 10
+  let complete = 0
+end
+if abs(step_mv - 900) > 90
+  echo "note: the step is not within 10 % of 900 mV"
+  let complete = 0
+end
+if complete = 0
+  let ts_us = 1e3
+  let ts_p1_us = 1e3
+end
+echo "ts_us = $&ts_us"
 echo "ts_p1_us = $&ts_p1_us"
+
+* solver counts, to judge the deck's cost
+rusage tranpoints accept rejected traniter
 .endc
 .end

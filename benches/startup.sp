@@ -6,24 +6,38 @@
 
 .control
 set num_threads=1
-save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk) v(vdd)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ptclk) v(ptstop) v(vdd)
 run
 let tclk = v(ptclk)[0]
+let t_stop = v(ptstop)[0]
+let t_end = time[length(time) - 1]
+let run_end_us = 1e6*t_end
+echo "run_end_us = $&run_end_us"
 
-* output common modes at the end of each integrating phase
+* output common modes at the end of each integrating phase; 1 kV marks a failed measure
 let cmx1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cmx2 = (v(xdut.x2p) + v(xdut.x2n))/2
 let cm1 = vector(64)
 let cm2 = vector(64)
+let missing = 0
 let k = 0
 while k < 64
   let ts = (k + 1)*tclk - 5n
+  let c1 = 1e3
+  let c2 = 1e3
   meas tran c1 find cmx1 at=$&ts
   meas tran c2 find cmx2 at=$&ts
+  if abs(c1) > 10
+    let missing = missing + 1
+  end
+  if abs(c2) > 10
+    let missing = missing + 1
+  end
   let cm1[k] = c1
   let cm2[k] = c2
   let k = k + 1
 end
+echo "missing_measures = $&missing"
 
 * clocks until both stay within 1 mV of where they end
 let k = 63
@@ -49,6 +63,15 @@ if abs(cm1_offset_mv) > 50
   let settled = 64
 end
 if abs(cm2_offset_mv) > 50
+  let settled = 64
+end
+
+* a run cut short or a failed measure fails the row
+if t_end < t_stop*(1 - 1e-6)
+  echo "note: the transient ended at $&run_end_us us, short of its stop time"
+  let settled = 64
+end
+if missing > 0
   let settled = 64
 end
 echo "cm1_offset_mv = $&cm1_offset_mv"

@@ -17,6 +17,15 @@ DC_BINS = 4
 # the four-term window's first null lies 4 bins out, so a coherent tone fills 3 bins each side
 MAIN_LOBE_BINS = 3
 
+# the counts that "rusage tranpoints accept rejected traniter" prints
+RUSAGE = {
+    "attempted": "Transient timepoints",
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+}
+RUSAGE_LINE = re.compile(r"^\s*(" + "|".join(RUSAGE.values()) + r")\s*=\s*(\S*)\s*$")
+
 LOG_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
@@ -191,6 +200,58 @@ def ngspice_cpu_seconds(pid=None, proc=Path("/proc")):
     raise MeasureError("no ngspice process above this one")
 
 
+def read_rusage(path):
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+    labels = {label: name for name, label in RUSAGE.items()}
+    counts = {}
+    for line in text.splitlines():
+        match = RUSAGE_LINE.match(line)
+        if not match:
+            continue
+        name = labels[match.group(1)]
+        if name in counts:
+            raise MeasureError(f"{path}: '{match.group(1)}' printed twice, so the counts mix analyses")
+        if not match.group(2).isdigit():
+            raise MeasureError(f"{path}: '{match.group(1)}' is not a count: {match.group(2)!r}")
+        counts[name] = int(match.group(2))
+
+    missing = [RUSAGE[name] for name in RUSAGE if name not in counts]
+    if missing:
+        raise MeasureError(f"{path}: no '{missing[0]} = ...' line from rusage")
+    if counts["accepted"] == 0:
+        raise MeasureError(f"{path}: the transient accepted no time point")
+    if counts["attempted"] < counts["accepted"]:
+        raise MeasureError(f"{path}: fewer transient time points than accepted ones")
+    return counts
+
+
+def transient_cost(counts, clocks):
+    if not clocks > 0:
+        raise MeasureError(f"the run covers {clocks:g} clocks")
+    return {
+        "points_per_clock": counts["accepted"] / clocks,
+        "rejected_per_clock": counts["rejected"] / clocks,
+        "iterations_per_point": counts["iterations"] / counts["attempted"],
+        "iterations_per_clock": counts["iterations"] / clocks,
+    }
+
+
+def measure_cost(run_dir):
+    log_path = Path(run_dir) / "run.log"
+    counts = read_rusage(log_path)
+    log = read_log_values(log_path)
+    if "run_clocks" not in log:
+        raise MeasureError(f"{log_path}: no 'run_clocks = ...' line")
+    return transient_cost(counts, log["run_clocks"])
+
+
 def measure_density(run_dir, count, vin=None, ideal=None):
     run_dir = Path(run_dir)
     log = read_log_values(run_dir / "run.log")
@@ -218,6 +279,8 @@ def main(argv=None):
     counting.add_argument("--ideal", type=float)
     counting.add_argument("--count", type=int, default=256)
     commands.add_parser("cpu", help="CPU time of the ngspice run that calls this")
+    costing = commands.add_parser("cost", help="time points and iterations a clock, from rusage")
+    costing.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
 
     if arguments.command == "cpu":
@@ -227,6 +290,18 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         print(f"cpu_s = {seconds:.2f}")
+        return 0
+
+    if arguments.command == "cost":
+        try:
+            if not arguments.dir:
+                raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+            figures = measure_cost(arguments.dir)
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
         return 0
 
     try:

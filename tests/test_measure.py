@@ -207,6 +207,87 @@ def test_cpu_command_outside_ngspice(capsys):
     assert output.out == "" and output.err.startswith("error:")
 
 
+# time points and iterations from rusage
+
+def write_cost_log(folder, accepted=12000, rejected=2000, attempted=14000, iterations=70000,
+                   clocks="100", order=None):
+    lines = {
+        "run_clocks": f"run_clocks = {clocks}",
+        "attempted": f"Transient timepoints = {attempted}",
+        "accepted": f"Accepted timepoints = {accepted}",
+        "rejected": f"Rejected timepoints = {rejected}",
+        "iterations": f"Transient iterations = {iterations}",
+    }
+    order = order or list(lines)
+    (folder / "run.log").write_text("\n\n".join(lines[name] for name in order if name in lines) + "\n")
+
+
+def test_cost_per_clock(tmp_path):
+    write_cost_log(tmp_path)
+    figures = measure.measure_cost(tmp_path)
+    assert figures["points_per_clock"] == pytest.approx(120)
+    assert figures["rejected_per_clock"] == pytest.approx(20)
+    assert figures["iterations_per_point"] == pytest.approx(5)
+    assert figures["iterations_per_clock"] == pytest.approx(700)
+
+
+def test_cost_lines_in_any_order(tmp_path):
+    write_cost_log(tmp_path, accepted=300, rejected=30, attempted=330, iterations=990, clocks="3",
+                   order=["iterations", "rejected", "run_clocks", "accepted", "attempted"])
+    figures = measure.measure_cost(tmp_path)
+    assert figures["points_per_clock"] == pytest.approx(100)
+    assert figures["rejected_per_clock"] == pytest.approx(10)
+    assert figures["iterations_per_point"] == pytest.approx(3)
+
+
+def test_cost_of_an_ngspice_log():
+    # ngspice stores each accepted point, so its row count is the accepted count
+    text = (ROOT / "tests" / "cases" / "cost" / "run.log").read_text()
+    rows = int(text.split("No. of Data Rows :")[1].split()[0])
+    counts = measure.read_rusage(ROOT / "tests" / "cases" / "cost" / "run.log")
+    assert counts["accepted"] == rows
+    assert counts["attempted"] == counts["accepted"] + counts["rejected"]
+    figures = measure.measure_cost(ROOT / "tests" / "cases" / "cost")
+    assert figures["points_per_clock"] == pytest.approx(rows / 8)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no accepted", "no 'Accepted timepoints"),
+    ("no clocks", "run_clocks"),
+    ("zero clocks", "0 clocks"),
+    ("garbled", "not a count"),
+    ("twice", "printed twice"),
+    ("nothing accepted", "accepted no time point"),
+])
+def test_cost_failures(tmp_path, damage, message):
+    if damage == "no accepted":
+        write_cost_log(tmp_path, order=["run_clocks", "attempted", "rejected", "iterations"])
+    elif damage == "no clocks":
+        write_cost_log(tmp_path, order=["attempted", "accepted", "rejected", "iterations"])
+    elif damage == "zero clocks":
+        write_cost_log(tmp_path, clocks="0")
+    elif damage == "garbled":
+        write_cost_log(tmp_path, rejected="2O00")
+    elif damage == "twice":
+        write_cost_log(tmp_path, order=["run_clocks", "attempted", "accepted", "rejected",
+                                        "iterations", "accepted"])
+    else:
+        write_cost_log(tmp_path, accepted=0, rejected=0, attempted=0, iterations=0)
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_cost(tmp_path)
+
+
+def test_cost_command_line(tmp_path, capsys):
+    assert measure.main(["cost", "--dir", str(tmp_path)]) != 0
+    output = capsys.readouterr()
+    assert output.out == "" and "no such file" in output.err
+
+    write_cost_log(tmp_path)
+    assert measure.main(["cost", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["points_per_clock"]) == 120
+
+
 # spectrum
 
 def test_ideal_loop_sndr(tone_bits):
