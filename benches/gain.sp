@@ -98,42 +98,45 @@ while j < points
 end
 echo "missing_measures = $&missing"
 
-* gain of each downward packet, at the level it straddles
-let k = warm
-let dvgmin = 1
-while k < warm + 20
-  let step_out = out[k+1] - out[k]
-  let dvg = vg[k+1] - vg[k]
-  let gdb = 20*log10(abs(step_out/dvg))
-  let level = (out[k+1] + out[k])/4
-  let n = k - warm
-  echo "gain_db_$&n = $&gdb"
-  echo "level_v_$&n = $&level"
-  if abs(dvg) < dvgmin
-    let dvgmin = abs(dvg)
+* gain of each downward packet, at the level it straddles; a failed measure leaves a0_db
+* at 0 dB, so the row fails
+let a0db = 0
+let dvgmin_uv = 0
+if missing = 0
+  let k = warm
+  let dvgmin = 1
+  while k < warm + 20
+    let step_out = out[k+1] - out[k]
+    let dvg = vg[k+1] - vg[k]
+    let gdb = 20*log10(abs(step_out/dvg))
+    let level = (out[k+1] + out[k])/4
+    let n = k - warm
+    echo "gain_db_$&n = $&gdb"
+    echo "level_v_$&n = $&level"
+    if abs(dvg) < dvgmin
+      let dvgmin = abs(dvg)
+    end
+    let k = k + 1
   end
-  let k = k + 1
-end
 
-* mid-scale: the two packets around zero
-let a0 = -(out[warm + 11] - out[warm + 9])/(vg[warm + 11] - vg[warm + 9])
-let a0db = 20*log10(abs(a0))
-let dvgmin_uv = dvgmin*1e6
+  * mid-scale: the two packets around zero
+  let a0 = -(out[warm + 11] - out[warm + 9])/(vg[warm + 11] - vg[warm + 9])
+  let a0db = 20*log10(abs(a0))
+  let dvgmin_uv = dvgmin*1e6
+  if a0 < 0
+    echo "note: the output moved with its input, not against it"
+    let a0db = 0
+  end
+end
 echo "dvg_min_uv = $&dvgmin_uv"
 
-* a run cut short, a failed measure, a packet inside the tolerance or a sign flip fails the row
+* a run cut short or a packet inside the solver's tolerance fails the row too
 if t_end < t_stop*(1 - 1e-6)
   echo "note: the transient ended at $&run_end_us us, short of its stop time"
   let a0db = 0
 end
-if missing > 0
-  let a0db = 0
-end
 if dvgmin_uv < 20
   echo "note: a packet moved vg by less than 20 uV"
-  let a0db = 0
-end
-if a0 < 0
   let a0db = 0
 end
 echo "a0_db = $&a0db"
