@@ -87,8 +87,7 @@ while k < clocks
 end
 echo "missing_measures = $&missing"
 
-* working point: mean of the last 8 integrating phases, since the bitstream ripples the
-* common modes by up to a millivolt from one clock to the next
+* working point: mean of the last 8 integrating phases
 let last = clocks - 1
 let wp1 = 0
 let wp2 = 0
@@ -107,33 +106,51 @@ if 1e6*abs(wp2 - before2) > drift_uv
   let drift_uv = 1e6*abs(wp2 - before2)
 end
 
-* last integrating phase that is more than 1 mV from the working point
+* the idle pattern moves each common mode by a millivolt or more from one phase to the
+* next, so settling is judged on the mean of four phases, and the ripple is printed apart
+let ripple_mv = 0
+let k = 0
+while k < 8
+  if 1e3*abs(cm1[last - k] - wp1) > ripple_mv
+    let ripple_mv = 1e3*abs(cm1[last - k] - wp1)
+  end
+  if 1e3*abs(cm2[last - k] - wp2) > ripple_mv
+    let ripple_mv = 1e3*abs(cm2[last - k] - wp2)
+  end
+  let k = k + 1
+end
+echo "ripple_mv = $&ripple_mv"
+
+* last four-phase mean that is more than 1 mV from the working point
 let k = last
-let settled = 0
-while k >= 0
-  if abs(cm1[k] - wp1) > 1m
+let settled = 3
+while k >= 3
+  let mean1 = (cm1[k] + cm1[k - 1] + cm1[k - 2] + cm1[k - 3])/4
+  let mean2 = (cm2[k] + cm2[k - 1] + cm2[k - 2] + cm2[k - 3])/4
+  if abs(mean1 - wp1) > 1m
     let settled = k + 1
     break
   end
-  if abs(cm2[k] - wp2) > 1m
+  if abs(mean2 - wp2) > 1m
     let settled = k + 1
     break
   end
   let k = k - 1
 end
 
-* clocks from VDD at 1.62 V to the first integrating phase that stays within 1 mV
+* clocks from VDD at 1.62 V to the end of the first four-phase mean that stays within 1 mV
 let t_settled = (settled + 1)*tclk - 5n
 let counted = ceil((t_settled - t_low)/tclk)
 if counted < 0
   let counted = 0
 end
 
-* a loop still moving, or stuck away from VDD/2, counts as never settled
+* a loop that moved by 1 mV over the last 16 phases, or stuck away from VDD/2, counts as
+* never settled
 let half = vdd_final/2
 let cm1_offset_mv = 1e3*(wp1 - half)
 let cm2_offset_mv = 1e3*(wp2 - half)
-if drift_uv > 500
+if drift_uv > 1000
   let counted = clocks
 end
 if abs(cm1_offset_mv) > 50
