@@ -1,0 +1,343 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl
+drc off
+snap internal
+file mkdir build/layout
+
+# drawing helpers, in um
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc r {layer x1 y1 x2 y2} {
+  box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+  paint $layer
+}
+proc sq {layer x y half} { r $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+# vias whose metals run on in y
+proc via1 {x y} {
+  sq via1 $x $y 0.13
+  r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+proc via2 {x y} {
+  sq via2 $x $y 0.14
+  r metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+  sq metal3 $x $y 0.2
+}
+proc via3 {x y} {
+  sq via3 $x $y 0.16
+  r metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  sq metal4 $x $y 0.2
+}
+proc via4 {x y} {
+  sq via4 $x $y 0.59
+  sq metal4 $x $y 0.65
+  sq metal5 $x $y 0.8
+}
+
+# metal4 from a metal3 rail at y1 to a metal3 bus at y2
+proc drop {x y1 y2} {
+  via3 $x $y1
+  via3 $x $y2
+  r metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# metal3 buses, 0.5 wide, drawn at the end over the span of their taps
+proc touch {net x} {
+  global span
+  if {![info exists span($net)]} { set span($net) [list $x $x] }
+  lassign $span($net) lo hi
+  set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+
+# one kit device in its own cell, drawn by Magic's generator
+proc device {model w l} {
+  global half
+  set name [string map {. p} "${model}_w${w}_l${l}"]
+  if {[lsearch [cellname list allcells] $name] < 0} {
+    load $name -silent
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l viagl 100]]
+    sky130::sky130_fd_pr__${model}_draw $params
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    set half($name) [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+  }
+  return $name
+}
+
+# a row of devices {model w l left gate right body}, every terminal on its own
+# net's rail: sources, drains and bodies below, gates above
+proc row {name devices} {
+  global rail half
+  set cells {}
+  foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
+  load $name -silent
+
+  set bottom {}
+  set top {}
+  foreach d $devices {
+    lassign $d model w l left gate right body
+    foreach net [list $left $right $body] { if {[lsearch $bottom $net] < 0} { lappend bottom $net } }
+    if {[lsearch $top $gate] < 0} { lappend top $gate }
+  }
+  set height 0
+  foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
+  set i 0
+  foreach net $bottom { set y($net,b) [expr {-1.4 - 0.8 * $i}]; incr i }
+  set i 0
+  foreach net $top { set y($net,t) [expr {$height + 1.6 + 0.8 * $i}]; incr i }
+
+  # place, then drop each terminal onto its rail
+  set x 0.0
+  set last ""
+  set wells {}
+  foreach d $devices cell $cells {
+    lassign $d model w l left gate right body
+    set type [string index $model 0]
+    lassign $half($cell) hx hy
+    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
+    set xc [expr {$x + $hx}]
+    set yc [expr {$w / 2.0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $xc] [u $yc]
+    if {$type eq "p"} { lappend wells [list [expr {$xc - $hx - 0.3}] [expr {$yc - $hy - 0.3}] [expr {$xc + $hx + 0.3}] [expr {$yc + $hy + 0.3}]] }
+
+    set sd [expr {$l / 2.0 + 0.145}]
+    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
+      via1 $xt 0.16
+      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$y($net,b) - 0.2}]
+      via2 $xt $y($net,b)
+    }
+    r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
+    r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
+    via1 $xc [expr {$w + 0.33}]
+    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$y($gate,t) + 0.2}]
+    via2 $xc $y($gate,t)
+
+    set x [expr {$xc + $hx}]
+    set last $type
+  }
+
+  # one well over each group of pmos
+  foreach b $wells { r nwell {*}$b }
+  for {set i 1} {$i < [llength $wells]} {incr i} {
+    lassign [lindex $wells [expr {$i - 1}]] ax1 ay1 ax2 ay2
+    lassign [lindex $wells $i] bx1 by1 bx2 by2
+    if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
+  }
+
+  # nets on both sides are joined past the last device
+  set x [expr {$x + 0.8}]
+  foreach net $top {
+    if {[info exists y($net,b)]} {
+      via2 $x $y($net,b)
+      via2 $x $y($net,t)
+      r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
+      set x [expr {$x + 0.7}]
+    }
+  }
+  set width [expr {$x + 0.3}]
+  foreach key [array names y] { r metal3 -0.5 [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}] }
+
+  foreach key [array names y] {
+    lassign [split $key ,] net side
+    if {$side eq "b" || ![info exists y($net,b)]} { set rail($name,$net) $y($key) }
+  }
+  set rail($name,width) [expr {$width + 0.5}]
+  set rail($name,top) [expr {$height + 0.8 + 0.8 * [llength $top]}]
+  set rail($name,bottom) [expr {-1.0 - 0.8 * [llength $bottom]}]
+}
+
+# switches: pass nmos, inverter, pass pmos
+proc swcell {name pw nw iw} {
+  row $name [list \
+    [list nfet_01v8_lvt $nw 0.15 A EN B VSS] \
+    [list nfet_01v8 0.42 0.15 VSS EN ENB VSS] \
+    [list pfet_01v8 $iw 0.15 ENB EN VDD VDD] \
+    [list pfet_01v8_lvt $pw 0.35 B ENB A VDD]]
+}
+swcell sw4 12 5 1
+swcell sw 3.5 1.5 0.84
+
+# mim unit and its dummy
+load mim -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11.18 l 11.18}]
+
+load int1 -silent
+set dx 14.6
+set dy 14.5
+set xmin -12.0
+set xmax [expr {7 * $dx + 8.0}]
+
+# 24 units in a ring of dummies: columns 1 and 6 Cint p, 2 and 5 Cint n, Cs p and n
+# checkered in 3 and 4, unit 4 of each in row 2 facing the other
+set plan {
+  {vgp OUTP} {vgn OUTN} {bsp tsp}  {bsn tsn}  {vgn OUTN} {vgp OUTP}
+  {vgp OUTP} {vgn OUTN} {bsn tsn4} {bsp tsp4} {vgn OUTN} {vgp OUTP}
+  {vgp OUTP} {vgn OUTN} {bsp tsp}  {bsn tsn}  {vgn OUTN} {vgp OUTP}
+  {vgp OUTP} {vgn OUTN} {bsn tsn}  {bsp tsp}  {vgn OUTN} {vgp OUTP}
+}
+# top-plate tracks on metal5 above each column, bottom-plate tracks on metal2 below;
+# via4 can't sit on the mim contact, so the top plate reaches its track in the gap above
+array set ttrack {
+  1,OUTP -0.6 2,OUTN -0.6 5,OUTN -0.6 6,OUTP -0.6
+  3,tsp -4.4 3,tsn4 -1.2 3,tsn 2.0 4,tsn -4.4 4,tsp4 -1.2 4,tsp 2.0
+}
+array set btrack {1,vgp 5.3 2,vgn 5.3 5,vgn 5.3 6,vgp 5.3 3,bsp 5.3 3,bsn 5.95 4,bsn 5.3 4,bsp 5.95}
+
+set ytop [expr {5 * $dy + 5.79}]
+set ybot -5.79
+array set extent {}
+for {set j 0} {$j < 6} {incr j} {
+  for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$i * $dx}]
+    set y [expr {$j * $dy}]
+    box values 0 0 0 0
+    getcell mim child 0 0 parent [u $x] [u $y]
+    if {$i == 0 || $i == 7 || $j == 0 || $j == 5} {
+      r metal4 [expr {$x + 4.5}] [expr {$y - 0.8}] [expr {$x + 6.2}] [expr {$y + 0.8}]
+      if {($j == 0 || $j == 5) && $i < 7} { r metal3 [expr {$x + 6.4}] [expr {$y - 2}] [expr {$x + $dx - 6.4}] [expr {$y + 2}] }
+      if {($i == 0 || $i == 7) && $j < 5} { r metal3 [expr {$x - 2}] [expr {$y + 5.7}] [expr {$x + 2}] [expr {$y + $dy - 5.7}] }
+      continue
+    }
+    lassign [lindex $plan [expr {($j - 1) * 6 + $i - 1}]] bnet tnet
+    set xt [expr {$x + $ttrack($i,$tnet)}]
+    r metal4 [expr {$xt - 0.65}] [expr {$y + 5.0}] [expr {$xt + 0.65}] [expr {$y + $dy / 2}]
+    via4 $xt [expr {$y + $dy / 2}]
+    set xb [expr {$x + $btrack($i,$bnet)}]
+    via2 $xb $y
+    foreach {key at} [list t,$i,$tnet [expr {$y + $dy / 2}] b,$i,$bnet $y] {
+      if {![info exists extent($key)]} { set extent($key) [list $at $at] }
+      lassign $extent($key) lo hi
+      set extent($key) [list [expr {min($lo, $at)}] [expr {max($hi, $at)}]]
+    }
+  }
+}
+
+# the cells of a switch row, centred on the array, with a metal4 drop from each
+# terminal rail to its bus
+proc putrow {cell y names} {
+  global rail dx xmin xmax
+  set step [expr {$rail($cell,width) + 0.8}]
+  set x [expr {3.5 * $dx - 0.5 * $step * [llength $names] + 0.5}]
+  set out {}
+  foreach n $names {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+    lappend out $x
+    set x [expr {$x + $step}]
+  }
+  set xmin [expr {min($xmin, [lindex $out 0] - 4.0)}]
+  set xmax [expr {max($xmax, $x)}]
+  return $out
+}
+proc hook {cell x0 y0 pins} {
+  global rail bus
+  set k 0
+  foreach {port net} $pins {
+    set x [expr {$x0 + 0.3 + 1.0 * $k}]
+    drop $x [expr {$y0 + $rail($cell,$port)}] $bus($net)
+    touch $net $x
+    incr k
+  }
+}
+
+# top plates: tsp and tsn buses, the sw4 row, shared buses, the sw row, tsp4 and tsn4 buses
+set bus(tsp) [expr {$ytop + 2.0}]
+set bus(tsn) [expr {$ytop + 3.0}]
+set ya [expr {$ytop + 4.5 - $rail(sw4,bottom)}]
+set y [expr {$ya + $rail(sw4,top) + 1.0}]
+foreach net {VSS VDD VINP VINN VCM VREFP VREFN SIN SCM SDP SDN SCM4 SREF} {
+  set bus($net) $y
+  set y [expr {$y + 1.0}]
+}
+set yb [expr {$y - $rail(sw,bottom)}]
+set bus(tsp4) [expr {$yb + $rail(sw,top) + 1.0}]
+set bus(tsn4) [expr {$bus(tsp4) + 1.0}]
+
+set upper {
+  {tsp VINP SIN} {tsp VCM SCM} {tsp VREFP SDP} {tsp VREFN SDN}
+  {tsn VREFP SDN} {tsn VREFN SDP} {tsn VCM SCM} {tsn VINN SIN}
+}
+foreach x [putrow sw4 $ya $upper] nets $upper {
+  lassign $nets a b en
+  hook sw4 $x $ya [list A $a B $b EN $en VDD VDD VSS VSS]
+}
+set upper {
+  {tsp4 VINP SIN} {tsp4 VCM SCM4} {tsp4 VREFP SREF} {tsp4 VREFP SDP} {tsp4 VREFN SDN}
+  {tsn4 VREFP SDN} {tsn4 VREFN SDP} {tsn4 VREFN SREF} {tsn4 VCM SCM4} {tsn4 VINN SIN}
+}
+foreach x [putrow sw $yb $upper] nets $upper {
+  lassign $nets a b en
+  hook sw $x $yb [list A $a B $b EN $en VDD VDD VSS VSS]
+}
+
+# bottom plates: bsp bsn vgp vgn buses, the sw4 row, then the buses that OTA1 shares
+set bus(bsp) [expr {$ybot - 2.0}]
+set bus(bsn) [expr {$ybot - 3.0}]
+set bus(vgp) [expr {$ybot - 4.0}]
+set bus(vgn) [expr {$ybot - 5.0}]
+set yc [expr {$ybot - 6.5 - $rail(sw4,top)}]
+set y [expr {$yc + $rail(sw4,bottom) - 1.0}]
+foreach net {VSS VDD VCM P1 P2 P1D P2D IB OUTP OUTN} {
+  set bus($net.low) $y
+  set y [expr {$y - 1.0}]
+}
+set ylow $y
+set lower {{bsp VCM.low P1.low} {bsp vgp P2.low} {bsn vgn P2.low} {bsn VCM.low P1.low}}
+foreach x [putrow sw4 $yc $lower] nets $lower {
+  lassign $nets a b en
+  hook sw4 $x $yc [list A $a B $b EN $en VDD VDD.low VSS VSS.low]
+}
+
+# array tracks to their buses
+foreach key [array names extent] {
+  lassign [split $key ,] side i net
+  lassign $extent($key) lo hi
+  set x [expr {$i * $dx}]
+  if {$side eq "t"} {
+    set xt [expr {$x + $ttrack($i,$net)}]
+    if {$net eq "OUTP" || $net eq "OUTN"} {
+      set yend $bus($net.low)
+      set lo $hi
+    } else {
+      set yend $bus($net)
+    }
+    r metal5 [expr {$xt - 0.8}] $lo [expr {$xt + 0.8}] $yend
+    via4 $xt $yend
+    via3 $xt $yend
+    touch [expr {$net in {OUTP OUTN} ? "$net.low" : $net}] $xt
+  } else {
+    set xb [expr {$x + $btrack($i,$net)}]
+    r metal2 [expr {$xb - 0.2}] $hi [expr {$xb + 0.2}] $bus($net)
+    via2 $xb $bus($net)
+    touch $net $xb
+  }
+}
+
+# buses, the supply and VCM spines on the left, and the dummy ring on VSS
+set k 0
+foreach net {VSS VDD VCM} {
+  set x [expr {$xmin + 0.5 + 1.0 * $k}]
+  drop $x $bus($net.low) $bus($net)
+  touch $net $x
+  touch $net.low $x
+  incr k
+}
+r metal3 [expr {$xmin + 0.3}] -1.0 -6.4 1.0
+via3 [expr {$xmin + 0.5}] 0.0
+
+# port labels at the left end of each bus
+foreach net {P1D.low P2D.low IB.low} { touch $net $xmin }
+foreach key [array names bus] {
+  lassign $span($key) lo hi
+  set y $bus($key)
+  r metal3 [expr {$lo - 0.5}] [expr {$y - 0.25}] [expr {$hi + 0.5}] [expr {$y + 0.25}]
+  set net [lindex [split $key .] 0]
+  if {[string match ts* $net] || ([info exists bus($net.low)] && $key eq $net)} { continue }
+  box values [u [expr {$lo - 0.3}]] [u [expr {$y - 0.2}]] [u [expr {$lo - 0.3}]] [u [expr {$y + 0.2}]]
+  label $net c metal3
+}
+
+select top cell
+puts "int1 size: [box size]"
+gds write build/layout/int1.gds
