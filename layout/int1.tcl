@@ -142,7 +142,7 @@ proc row {name devices} {
     if {$side eq "b" || ![info exists y($net,b)]} { set rail($name,$net) $y($key) }
   }
   set rail($name,width) [expr {$width + 0.5}]
-  set rail($name,top) [expr {$height + 0.8 + 0.8 * [llength $top]}]
+  set rail($name,top) [expr {$height + 1.2 + 0.8 * [llength $top]}]
   set rail($name,bottom) [expr {-1.0 - 0.8 * [llength $bottom]}]
 }
 
@@ -325,6 +325,123 @@ foreach net {VSS VDD VCM} {
 }
 r metal3 [expr {$xmin + 0.3}] -1.0 -6.4 1.0
 via3 [expr {$xmin + 0.5}] 0.0
+
+# OTA1 rows under the low buses, each net that leaves its row on a metal4 spine
+# east of the rows; fingers of a pair alternate, and every row ends in dummies
+# shorted to its rail
+row ota_p [list \
+  [list pfet_01v8 2.5 2 VDD VDD VDD VDD] \
+  [list pfet_01v8 2.5 2 IB IB VDD VDD] [list pfet_01v8 2.5 2 vbn IB VDD VDD] \
+  [list pfet_01v8 2.5 2 vbn IB VDD VDD] [list pfet_01v8 2.5 2 IB IB VDD VDD] \
+  [list pfet_01v8 2.5 2 mirp mirp VDD VDD] [list pfet_01v8 2.5 2 OUTP mirp VDD VDD] \
+  [list pfet_01v8 2.5 2 OUTP mirp VDD VDD] [list pfet_01v8 2.5 2 mirp mirp VDD VDD] \
+  [list pfet_01v8 2.5 2 mirn mirn VDD VDD] [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] \
+  [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] [list pfet_01v8 2.5 2 mirn mirn VDD VDD] \
+  [list pfet_01v8 2.5 2 VDD VDD VDD VDD]]
+set a [list nfet_01v8 7.5 2 mirp INP tail VSS]
+set b [list nfet_01v8 7.5 2 mirn INN tail VSS]
+row ota_in [list [list nfet_01v8 7.5 2 VSS VSS VSS VSS] $a $b $b $a $a $b $b $a [list nfet_01v8 7.5 2 VSS VSS VSS VSS]]
+row ota_nb [list \
+  [list nfet_01v8 4 8 VSS VSS VSS VSS] \
+  [list nfet_01v8 4 8 tail vbn VSS VSS] [list nfet_01v8 4 8 vbn vbn VSS VSS] [list nfet_01v8 4 8 tail vbn VSS VSS] \
+  [list nfet_01v8 4 8 OUTP cmfb VSS VSS] [list nfet_01v8 4 8 OUTN cmfb VSS VSS] \
+  [list nfet_01v8 4 8 VSS VSS VSS VSS]]
+row ota_sw [list \
+  [list nfet_01v8 0.42 0.15 p1b P1 VSS VSS] [list nfet_01v8 0.42 0.15 p2b P2 VSS VSS] \
+  [list nfet_01v8 0.42 0.15 refresh_lp P2 VSS VSS] [list nfet_01v8 0.42 0.15 refresh_ln P2 VSS VSS] \
+  [list nfet_01v8 0.42 0.15 cmfb_top P2 vbn VSS] [list nfet_01v8 0.42 0.15 cmfb_top P1 cmfb VSS] \
+  [list nfet_01v8 0.42 0.15 refresh_hp P1 OUTP VSS] [list nfet_01v8 0.42 0.15 refresh_lp P1 OUTP VSS] \
+  [list nfet_01v8 0.42 0.15 refresh_hn P1 OUTN VSS] [list nfet_01v8 0.42 0.15 refresh_ln P1 OUTN VSS] \
+  [list pfet_01v8 0.42 0.15 refresh_hp p1b OUTP VDD] [list pfet_01v8 0.42 0.15 refresh_lp p1b OUTP VDD] \
+  [list pfet_01v8 0.42 0.15 refresh_hn p1b OUTN VDD] [list pfet_01v8 0.42 0.15 refresh_ln p1b OUTN VDD] \
+  [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD] \
+  [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD]]
+
+# cmfb capacitors {size top bottom}, each plate dropped on metal4 to a rail below
+set caps {
+  {7 cmfb OUTP} {5 cmfb_top refresh_hp} {5 cmfb_top refresh_lp}
+  {5 cmfb_top refresh_ln} {5 cmfb_top refresh_hn} {7 cmfb OUTN}
+}
+foreach size {5 7} {
+  load mim$size -silent
+  box values 0 0 0 0
+  sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+}
+load int1 -silent
+
+set y [expr {$ylow - 1.0}]
+set xs 0.0
+foreach name {ota_p ota_in ota_nb ota_sw} {
+  set y [expr {$y - $rail($name,top)}]
+  box values 0 0 0 0
+  getcell $name child 0 0 parent [u $xs] [u $y]
+  foreach key [array names rail $name,*] {
+    set net [lindex [split $key ,] 1]
+    if {$net in {width top bottom}} { continue }
+    lappend taps($net) [list [expr {$xs + $rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
+  }
+  set y [expr {$y + $rail($name,bottom) - 1.0}]
+}
+set capnets {cmfb OUTP cmfb_top refresh_hp refresh_lp refresh_ln refresh_hn OUTN}
+set x $xs
+set ycap [expr {$y - 5.0}]
+foreach c $caps {
+  lassign $c size top bottom
+  set x [expr {$x + $size / 2.0 + 1.5}]
+  box values 0 0 0 0
+  getcell mim$size child 0 0 parent [u $x] [u $ycap]
+  set bot($x,$size) [list $top $bottom]
+  set x [expr {$x + $size / 2.0 + 1.5}]
+}
+set capright $x
+set k 0
+foreach net $capnets { set capy($net) [expr {$ycap - 6.0 - 1.0 * $k}]; incr k }
+foreach key [array names bot] {
+  lassign [split $key ,] x size
+  lassign $bot($key) top bottom
+  set xt [expr {$x - 0.73}]
+  r metal4 [expr {$xt - 0.5}] [expr {$ycap + $size / 2.0 - 0.5}] [expr {$xt + 0.5}] $capy($top)
+  via3 $xt $capy($top)
+  set xb [expr {$x + $size / 2.0 + 0.67}]
+  r metal4 [expr {$xb - 0.24}] $ycap [expr {$xb + 0.24}] $capy($bottom)
+  via3 $xb $capy($bottom)
+  foreach {net at} [list $top $xt $bottom $xb] {
+    if {![info exists capx($net)]} { set capx($net) $at }
+    set capx($net) [expr {min($capx($net), $at)}]
+  }
+}
+foreach net $capnets {
+  r metal3 [expr {$capx($net) - 0.3}] [expr {$capy($net) - 0.2}] $capright [expr {$capy($net) + 0.2}]
+  lappend taps($net) [list $capright $capy($net)]
+}
+
+# spines: external nets run up to their buses
+set outside {VSS VDD P1 P2 IB OUTP OUTN INP INN}
+set target(INP) $bus(vgn)
+set target(INN) $bus(vgp)
+foreach net {VSS VDD P1 P2 IB OUTP OUTN} { set target($net) $bus($net.low) }
+set xspine 0.0
+foreach key [array names rail *,width] { set xspine [expr {max($xspine, $rail($key))}] }
+set xspine [expr {max($xs + $xspine, $capright) + 1.5}]
+foreach net [lsort [array names taps]] {
+  if {[llength $taps($net)] < 2 && $net ni $outside} { continue }
+  set lo 1e9
+  set hi -1e9
+  foreach t $taps($net) {
+    lassign $t x y
+    r metal3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$xspine + 0.2}] [expr {$y + 0.2}]
+    via3 $xspine $y
+    set lo [expr {min($lo, $y)}]
+    set hi [expr {max($hi, $y)}]
+  }
+  if {$net in $outside} {
+    set hi $target($net)
+    via3 $xspine $hi
+    touch [dict get {VSS VSS.low VDD VDD.low P1 P1.low P2 P2.low IB IB.low OUTP OUTP.low OUTN OUTN.low INP vgn INN vgp} $net] $xspine
+  }
+  r metal4 [expr {$xspine - 0.2}] $lo [expr {$xspine + 0.2}] $hi
+  set xspine [expr {$xspine + 1.0}]
+}
 
 # port labels at the left end of each bus
 foreach net {P1D.low P2D.low IB.low} { touch $net $xmin }

@@ -64,16 +64,4 @@ xsunn tsn4 VREFP SDN VDD VSS sw
 * vgp drives the inverting input, so OUTP follows the p-side charge
 xota vgn vgp OUTP OUTN VCM IB P1 P2 VDD VSS ota1
 
-* estimated wiring and metal3 bottom-plate load, to be replaced by extraction
-cwbsp bsp VSS 25f
-cwbsn bsn VSS 25f
-cwgp vgp VSS 30f
-cwgn vgn VSS 30f
-cwtsp tsp VSS 8f
-cwtsn tsn VSS 8f
-cwtp4 tsp4 VSS 4f
-cwtn4 tsn4 VSS 4f
-cwop OUTP VSS 30f
-cwon OUTN VSS 30f
-
 .ends int1
