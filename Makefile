@@ -5,6 +5,7 @@ CELLS := clkgen ctrl sw sw4 ota1 ota2 comp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist typ corners layout model testmode test clean
 
@@ -30,15 +31,21 @@ testmode: netlist
 	signoff sim signoff/revsd.toml shorted
 	signoff sim signoff/revsd.toml testmode
 
-layout:
-	@echo "make layout: the int1 layout is not drawn yet" >&2
-	@exit 1
+# magic exits 0 after a script error, so the GDS is removed first and must come back
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/int1.log; exit 1; }
+
+layout: netlist build/layout/int1.gds
+	signoff run signoff/int1.toml
 
 model:
 	@echo "make model: the behavioural model is not built yet (CORNER=$(CORNER))" >&2
 	@exit 1
 
-test: netlist
+test: netlist build/layout/int1.gds
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 

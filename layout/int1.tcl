@@ -458,3 +458,4 @@ foreach key [array names bus] {
 select top cell
 puts "int1 size: [box size]"
 gds write build/layout/int1.gds
+quit -noprompt
