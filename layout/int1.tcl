@@ -154,8 +154,20 @@ proc swcell {name pw nw iw} {
     [list pfet_01v8 $iw 0.15 ENB EN VDD VDD] \
     [list pfet_01v8_lvt $pw 0.35 B ENB A VDD]]
 }
-swcell sw4 12 5 1
-swcell sw 3.5 1.5 0.84
+swcell sw4_core 12 5 1
+swcell sw_core 3.5 1.5 0.84
+
+# each switch is signed off alone too, from its own labelled copy
+foreach name {sw sw4} {
+  load $name -silent
+  box values 0 0 0 0
+  getcell ${name}_core child 0 0 parent 0 0
+  foreach net {A B EN VDD VSS} {
+    r metal3 -0.5 [expr {$rail(${name}_core,$net) - 0.2}] 0.3 [expr {$rail(${name}_core,$net) + 0.2}]
+    box values [u -0.3] [u [expr {$rail(${name}_core,$net) - 0.1}]] [u -0.3] [u [expr {$rail(${name}_core,$net) + 0.1}]]
+    label $net c metal3
+  }
+}
 
 # mim unit and its dummy
 load mim -silent
@@ -244,31 +256,31 @@ proc hook {cell x0 y0 pins} {
 # top plates: tsp and tsn buses, the sw4 row, shared buses, the sw row, tsp4 and tsn4 buses
 set bus(tsp) [expr {$ytop + 2.0}]
 set bus(tsn) [expr {$ytop + 3.0}]
-set ya [expr {$ytop + 4.5 - $rail(sw4,bottom)}]
-set y [expr {$ya + $rail(sw4,top) + 1.0}]
+set ya [expr {$ytop + 4.5 - $rail(sw4_core,bottom)}]
+set y [expr {$ya + $rail(sw4_core,top) + 1.0}]
 foreach net {VSS VDD VINP VINN VCM VREFP VREFN SIN SCM SDP SDN SCM4 SREF} {
   set bus($net) $y
   set y [expr {$y + 1.0}]
 }
-set yb [expr {$y - $rail(sw,bottom)}]
-set bus(tsp4) [expr {$yb + $rail(sw,top) + 1.0}]
+set yb [expr {$y - $rail(sw_core,bottom)}]
+set bus(tsp4) [expr {$yb + $rail(sw_core,top) + 1.0}]
 set bus(tsn4) [expr {$bus(tsp4) + 1.0}]
 
 set upper {
   {tsp VINP SIN} {tsp VCM SCM} {tsp VREFP SDP} {tsp VREFN SDN}
   {tsn VREFP SDN} {tsn VREFN SDP} {tsn VCM SCM} {tsn VINN SIN}
 }
-foreach x [putrow sw4 $ya $upper] nets $upper {
+foreach x [putrow sw4_core $ya $upper] nets $upper {
   lassign $nets a b en
-  hook sw4 $x $ya [list A $a B $b EN $en VDD VDD VSS VSS]
+  hook sw4_core $x $ya [list A $a B $b EN $en VDD VDD VSS VSS]
 }
 set upper {
   {tsp4 VINP SIN} {tsp4 VCM SCM4} {tsp4 VREFP SREF} {tsp4 VREFP SDP} {tsp4 VREFN SDN}
   {tsn4 VREFP SDN} {tsn4 VREFN SDP} {tsn4 VREFN SREF} {tsn4 VCM SCM4} {tsn4 VINN SIN}
 }
-foreach x [putrow sw $yb $upper] nets $upper {
+foreach x [putrow sw_core $yb $upper] nets $upper {
   lassign $nets a b en
-  hook sw $x $yb [list A $a B $b EN $en VDD VDD VSS VSS]
+  hook sw_core $x $yb [list A $a B $b EN $en VDD VDD VSS VSS]
 }
 
 # bottom plates: bsp bsn vgp vgn buses, the sw4 row, then the buses that OTA1 shares
@@ -276,17 +288,17 @@ set bus(bsp) [expr {$ybot - 2.0}]
 set bus(bsn) [expr {$ybot - 3.0}]
 set bus(vgp) [expr {$ybot - 4.0}]
 set bus(vgn) [expr {$ybot - 5.0}]
-set yc [expr {$ybot - 6.5 - $rail(sw4,top)}]
-set y [expr {$yc + $rail(sw4,bottom) - 1.0}]
+set yc [expr {$ybot - 6.5 - $rail(sw4_core,top)}]
+set y [expr {$yc + $rail(sw4_core,bottom) - 1.0}]
 foreach net {VSS VDD VCM P1 P2 P1D P2D IB OUTP OUTN} {
   set bus($net.low) $y
   set y [expr {$y - 1.0}]
 }
 set ylow $y
 set lower {{bsp VCM.low P1.low} {bsp vgp P2.low} {bsn vgn P2.low} {bsn VCM.low P1.low}}
-foreach x [putrow sw4 $yc $lower] nets $lower {
+foreach x [putrow sw4_core $yc $lower] nets $lower {
   lassign $nets a b en
-  hook sw4 $x $yc [list A $a B $b EN $en VDD VDD.low VSS VSS.low]
+  hook sw4_core $x $yc [list A $a B $b EN $en VDD VDD.low VSS VSS.low]
 }
 
 # array tracks to their buses
@@ -458,4 +470,8 @@ foreach key [array names bus] {
 select top cell
 puts "int1 size: [box size]"
 gds write build/layout/int1.gds
+foreach name {sw sw4} {
+  load $name
+  gds write build/layout/$name.gds
+}
 quit -noprompt
