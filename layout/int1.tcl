@@ -105,12 +105,14 @@ proc row {name devices} {
       via1 $xt 0.16
       r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$y($net,b) - 0.2}]
       via2 $xt $y($net,b)
+      lappend from($net,b) $xt
     }
     r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
     r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
     via1 $xc [expr {$w + 0.33}]
     r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$y($gate,t) + 0.2}]
     via2 $xc $y($gate,t)
+    lappend from($gate,t) $xc
 
     set x [expr {$xc + $hx}]
     set last $type
@@ -135,7 +137,9 @@ proc row {name devices} {
     }
   }
   set width [expr {$x + 0.3}]
-  foreach key [array names y] { r metal3 -0.5 [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}] }
+  foreach key [array names y] {
+    r metal3 [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}] [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}]
+  }
 
   foreach key [array names y] {
     lassign [split $key ,] net side
@@ -163,8 +167,9 @@ foreach name {sw sw4} {
   box values 0 0 0 0
   getcell ${name}_core child 0 0 parent 0 0
   foreach net {A B EN VDD VSS} {
-    r metal3 -0.5 [expr {$rail(${name}_core,$net) - 0.2}] 0.3 [expr {$rail(${name}_core,$net) + 0.2}]
-    box values [u -0.3] [u [expr {$rail(${name}_core,$net) - 0.1}]] [u -0.3] [u [expr {$rail(${name}_core,$net) + 0.1}]]
+    set x [expr {$rail(${name}_core,width) - 0.5}]
+    r metal3 [expr {$x - 0.8}] [expr {$rail(${name}_core,$net) - 0.2}] $x [expr {$rail(${name}_core,$net) + 0.2}]
+    box values [u [expr {$x - 0.4}]] [u [expr {$rail(${name}_core,$net) - 0.1}]] [u [expr {$x - 0.4}]] [u [expr {$rail(${name}_core,$net) + 0.1}]]
     label $net c metal3
   }
 }
@@ -246,7 +251,7 @@ proc hook {cell x0 y0 pins} {
   global rail bus
   set k 0
   foreach {port net} $pins {
-    set x [expr {$x0 + 0.3 + 1.0 * $k}]
+    set x [expr {$x0 + $rail($cell,width) - 0.8 - 1.0 * $k}]
     drop $x [expr {$y0 + $rail($cell,$port)}] $bus($net)
     touch $net $x
     incr k
@@ -296,7 +301,9 @@ foreach net {VSS VDD VCM P1 P2 P1D P2D IB OUTP OUTN} {
 }
 set ylow $y
 set lower {{bsp VCM.low P1.low} {bsp vgp P2.low} {bsn vgn P2.low} {bsn VCM.low P1.low}}
-foreach x [putrow sw4_core $yc $lower] nets $lower {
+set rowc [putrow sw4_core $yc $lower]
+set rowcend [expr {[lindex $rowc end] + $rail(sw4_core,width)}]
+foreach x $rowc nets $lower {
   lassign $nets a b en
   hook sw4_core $x $yc [list A $a B $b EN $en VDD VDD.low VSS VSS.low]
 }
@@ -434,9 +441,13 @@ set target(INN) $bus(vgp)
 foreach net {VSS VDD P1 P2 IB OUTP OUTN} { set target($net) $bus($net.low) }
 set xspine 0.0
 foreach key [array names rail *,width] { set xspine [expr {max($xspine, $rail($key))}] }
-set xspine [expr {max($xs + $xspine, $capright) + 1.5}]
+set xspine [expr {max($xs + $xspine + 1.5, $capright + 1.5, $rowcend + 1.0)}]
 foreach net [lsort [array names taps]] {
   if {[llength $taps($net)] < 2 && $net ni $outside} { continue }
+  foreach key [array names ttrack {*,OUT*}] {
+    set xstack [expr {[lindex [split $key ,] 0] * $dx + $ttrack($key)}]
+    if {abs($xspine - $xstack) < 1.3} { set xspine [expr {$xstack + 1.3}] }
+  }
   set lo 1e9
   set hi -1e9
   foreach t $taps($net) {
