@@ -194,12 +194,13 @@ set plan {
   {vgp OUTP} {vgn OUTN} {bsn tsn}  {bsp tsp}  {vgn OUTN} {vgp OUTP}
 }
 # top-plate tracks on metal5 above each column, bottom-plate tracks on metal2 below;
-# via4 can't sit on the mim contact, so the top plate reaches its track in the gap above
+# via4 can't sit on the mim contact, so the top plate reaches its track in the gap
+# above, and via2 can't sit under capm, so a track under the column takes a tab below
 array set ttrack {
   1,OUTP -0.6 2,OUTN -0.6 5,OUTN -0.6 6,OUTP -0.6
   3,tsp -4.4 3,tsn4 -1.2 3,tsn 2.0 4,tsn -4.4 4,tsp4 -1.2 4,tsp 2.0
 }
-array set btrack {1,vgp 5.3 2,vgn 5.3 5,vgn 5.3 6,vgp 5.3 3,bsp 5.3 3,bsn 5.95 4,bsn 5.3 4,bsp 5.95}
+array set btrack {1,vgp 5.3 2,vgn 5.3 5,vgn 5.3 6,vgp 5.3 3,bsp 5.3 3,bsn -3.0 4,bsn 5.3 4,bsp -3.0}
 
 set ytop [expr {5 * $dy + 5.79}]
 set ybot -5.79
@@ -221,8 +222,13 @@ for {set j 0} {$j < 6} {incr j} {
     r metal4 [expr {$xt - 0.65}] [expr {$y + 5.0}] [expr {$xt + 0.65}] [expr {$y + $dy / 2}]
     via4 $xt [expr {$y + $dy / 2}]
     set xb [expr {$x + $btrack($i,$bnet)}]
-    via2 $xb $y
-    foreach {key at} [list t,$i,$tnet [expr {$y + $dy / 2}] b,$i,$bnet $y] {
+    set yb $y
+    if {$btrack($i,$bnet) < 4.86} {
+      set yb [expr {$y - 6.6}]
+      r metal3 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$y - 5.5}]
+    }
+    via2 $xb $yb
+    foreach {key at} [list t,$i,$tnet [expr {$y + $dy / 2}] b,$i,$bnet $yb] {
       if {![info exists extent($key)]} { set extent($key) [list $at $at] }
       lassign $extent($key) lo hi
       set extent($key) [list [expr {min($lo, $at)}] [expr {max($hi, $at)}]]
@@ -357,12 +363,14 @@ row ota_p [list \
   [list pfet_01v8 2.5 2 mirn mirn VDD VDD] [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] \
   [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] [list pfet_01v8 2.5 2 mirn mirn VDD VDD] \
   [list pfet_01v8 2.5 2 VDD VDD VDD VDD]]
+# the tail stays one finger as in the schematic, because two of W=4 carry
+# about 7 % less current (narrow-width effect at L=8)
 set a [list nfet_01v8 7.5 2 mirp INP tail VSS]
 set b [list nfet_01v8 7.5 2 mirn INN tail VSS]
 row ota_in [list [list nfet_01v8 7.5 2 VSS VSS VSS VSS] $a $b $b $a $a $b $b $a [list nfet_01v8 7.5 2 VSS VSS VSS VSS]]
 row ota_nb [list \
   [list nfet_01v8 4 8 VSS VSS VSS VSS] \
-  [list nfet_01v8 4 8 tail vbn VSS VSS] [list nfet_01v8 4 8 vbn vbn VSS VSS] [list nfet_01v8 4 8 tail vbn VSS VSS] \
+  [list nfet_01v8 4 8 vbn vbn VSS VSS] [list nfet_01v8 8 8 tail vbn VSS VSS] \
   [list nfet_01v8 4 8 OUTP cmfb VSS VSS] [list nfet_01v8 4 8 OUTN cmfb VSS VSS] \
   [list nfet_01v8 4 8 VSS VSS VSS VSS]]
 row ota_sw [list \
