@@ -353,26 +353,28 @@ via3 [expr {$xmin + 0.5}] 0.0
 
 # OTA1 rows under the low buses, each net that leaves its row on a metal4 spine
 # east of the rows; fingers of a pair alternate, and every row ends in dummies
-# shorted to its rail
-row ota_p [list \
-  [list pfet_01v8 2.5 2 VDD VDD VDD VDD] \
-  [list pfet_01v8 2.5 2 IB IB VDD VDD] [list pfet_01v8 2.5 2 vbn IB VDD VDD] \
-  [list pfet_01v8 2.5 2 vbn IB VDD VDD] [list pfet_01v8 2.5 2 IB IB VDD VDD] \
-  [list pfet_01v8 2.5 2 mirp mirp VDD VDD] [list pfet_01v8 2.5 2 OUTP mirp VDD VDD] \
-  [list pfet_01v8 2.5 2 OUTP mirp VDD VDD] [list pfet_01v8 2.5 2 mirp mirp VDD VDD] \
-  [list pfet_01v8 2.5 2 mirn mirn VDD VDD] [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] \
-  [list pfet_01v8 2.5 2 OUTN mirn VDD VDD] [list pfet_01v8 2.5 2 mirn mirn VDD VDD] \
-  [list pfet_01v8 2.5 2 VDD VDD VDD VDD]]
-# the tail stays one finger as in the schematic, because two of W=4 carry
-# about 7 % less current (narrow-width effect at L=8)
-set a [list nfet_01v8 7.5 2 mirp INP tail VSS]
-set b [list nfet_01v8 7.5 2 mirn INN tail VSS]
-row ota_in [list [list nfet_01v8 7.5 2 VSS VSS VSS VSS] $a $b $b $a $a $b $b $a [list nfet_01v8 7.5 2 VSS VSS VSS VSS]]
-row ota_nb [list \
-  [list nfet_01v8 4 8 VSS VSS VSS VSS] \
-  [list nfet_01v8 4 8 vbn vbn VSS VSS] [list nfet_01v8 8 8 tail vbn VSS VSS] \
-  [list nfet_01v8 4 8 OUTP cmfb VSS VSS] [list nfet_01v8 4 8 OUTN cmfb VSS VSS] \
-  [list nfet_01v8 4 8 VSS VSS VSS VSS]]
+# shorted to its rail. Each finger is drawn as its own device of the width that the
+# schematic's nf gives it, because the models bin on the finger width.
+proc fingers {pattern table} {
+  set out {}
+  foreach c [split $pattern ""] { lappend out [dict get $table $c] }
+  return $out
+}
+row ota_p [fingers ebmedPQQPNOONd {
+  e {pfet_01v8 5 2 VDD VDD VDD VDD} b {pfet_01v8 5 2 IB IB VDD VDD} m {pfet_01v8 5 2 vbn IB VDD VDD}
+  d {pfet_01v8 7.5 2 VDD VDD VDD VDD}
+  P {pfet_01v8 7.5 2 mirp mirp VDD VDD} Q {pfet_01v8 7.5 2 OUTP mirp VDD VDD}
+  N {pfet_01v8 7.5 2 mirn mirn VDD VDD} O {pfet_01v8 7.5 2 OUTN mirn VDD VDD}
+}]
+row ota_in [fingers dABBAABBAd {
+  d {nfet_01v8 30 2 VSS VSS VSS VSS} A {nfet_01v8 30 2 mirp INP tail VSS} B {nfet_01v8 30 2 mirn INN tail VSS}
+}]
+row ota_t [fingers dttBttd {
+  d {nfet_01v8 9 7 VSS VSS VSS VSS} t {nfet_01v8 9 7 tail vbn VSS VSS} B {nfet_01v8 6 7 vbn vbn VSS VSS}
+}]
+row ota_c [fingers dpnnpd {
+  d {nfet_01v8 9 7 VSS VSS VSS VSS} p {nfet_01v8 9 7 OUTP cmfb VSS VSS} n {nfet_01v8 9 7 OUTN cmfb VSS VSS}
+}]
 row ota_sw [list \
   [list nfet_01v8 0.42 0.15 p1b P1 VSS VSS] [list nfet_01v8 0.42 0.15 p2b P2 VSS VSS] \
   [list nfet_01v8 0.42 0.15 refresh_lp P2 VSS VSS] [list nfet_01v8 0.42 0.15 refresh_ln P2 VSS VSS] \
@@ -386,10 +388,10 @@ row ota_sw [list \
 
 # cmfb capacitors {size top bottom}, each plate dropped on metal4 to a rail below
 set caps {
-  {7 cmfb OUTP} {5 cmfb_top refresh_hp} {5 cmfb_top refresh_lp}
-  {5 cmfb_top refresh_ln} {5 cmfb_top refresh_hn} {7 cmfb OUTN}
+  {9 cmfb OUTP} {5 cmfb_top refresh_hp} {5 cmfb_top refresh_lp}
+  {5 cmfb_top refresh_ln} {5 cmfb_top refresh_hn} {9 cmfb OUTN}
 }
-foreach size {5 7} {
+foreach size {5 9} {
   load mim$size -silent
   box values 0 0 0 0
   sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
@@ -398,7 +400,7 @@ load int1 -silent
 
 set y [expr {$ylow - 1.0}]
 set xs 0.0
-foreach name {ota_p ota_in ota_nb ota_sw} {
+foreach name {ota_p ota_in ota_t ota_c ota_sw} {
   set y [expr {$y - $rail($name,top)}]
   box values 0 0 0 0
   getcell $name child 0 0 parent [u $xs] [u $y]
@@ -411,7 +413,7 @@ foreach name {ota_p ota_in ota_nb ota_sw} {
 }
 set capnets {cmfb OUTP cmfb_top refresh_hp refresh_lp refresh_ln refresh_hn OUTN}
 set x $xs
-set ycap [expr {$y - 5.0}]
+set ycap [expr {$y - 6.5}]
 foreach c $caps {
   lassign $c size top bottom
   set x [expr {$x + $size / 2.0 + 1.5}]
@@ -422,7 +424,7 @@ foreach c $caps {
 }
 set capright $x
 set k 0
-foreach net $capnets { set capy($net) [expr {$ycap - 6.0 - 1.0 * $k}]; incr k }
+foreach net $capnets { set capy($net) [expr {$ycap - 7.0 - 1.0 * $k}]; incr k }
 foreach key [array names bot] {
   lassign [split $key ,] x size
   lassign $bot($key) top bottom
