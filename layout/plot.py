@@ -23,8 +23,8 @@ while not layer.at_end():
     layer.next()
 
 view.set_config("background-color", "#ffffff")
-box = view.box()
-width = 700
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+width = 500
 view.save_image_with_options(png, width, round(width * box.height() / box.width()), 0, 0, 0, box, False)
 
 # the picture names the command that drew it, in a tEXt chunk after IHDR
