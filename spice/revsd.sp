@@ -7,6 +7,9 @@ xctrl P1D P2D DOUT QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN VDD VSS ctrl
 xbias IBIAS ib1 ib2 VDD VSS bias
 
 xint1 VINP VINN VREFP VREFN VCM P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN ib1 x1p x1n VDD VSS int1
+* cmfb start state, set here so that it follows int1 into its extracted netlist
+.ic v(xint1.xota.cmfb)={cmfb_start}
+
 xint2 x1p x1n VREFP VREFN VCM P1 P1D P2 P2D SDP SDN ib2 x2p x2n VDD VSS int2
 
 * evaluates in P1 while int2 holds, the latch keeps the bit through P2D
