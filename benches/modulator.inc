@@ -34,7 +34,7 @@ vclk clk 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2 - 2n} {tclk})
 vtest1 test1 0 {test1*vdd}
 vtest0 test0 0 {test0*vdd}
 
-xdut vinp vinn vrefp vrefn vcm clk test1 test0 ibias dout vdd vss revsd
+xdut vinp vinn vrefp vrefn vcm clk test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start}
 
 * next stage: the self-test counter's input and routing
 cdout dout 0 50f

@@ -1,13 +1,14 @@
 * revsd, second-order single-bit modulator
 
-.subckt revsd VINP VINN VREFP VREFN VCM CLK TEST1 TEST0 IBIAS DOUT VDD VSS
+.subckt revsd VINP VINN VREFP VREFN VCM CLK TEST1 TEST0 IBIAS DOUT VDD VSS params: cmfb_start=0
 
 xclk CLK P1 P1D P2 P2D VDD VSS clkgen
 xctrl P1D P2D DOUT QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN VDD VSS ctrl
 xbias IBIAS ib1 ib2 VDD VSS bias
 
 xint1 VINP VINN VREFP VREFN VCM P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN ib1 x1p x1n VDD VSS int1
-* cmfb start state, set here so that it follows int1 into its extracted netlist
+* cmfb start state, set here so that it follows int1 into its extracted netlist;
+* a deck that sets none starts it at 0 V
 .ic v(xint1.xota.cmfb)={cmfb_start}
 
 xint2 x1p x1n VREFP VREFN VCM P1 P1D P2 P2D SDP SDN ib2 x2p x2n VDD VSS int2
