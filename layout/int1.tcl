@@ -298,8 +298,8 @@ foreach x [putrow sw_core $yb $upper] nets $upper {
 set bus(bsp) [expr {$ybot - 2.0}]
 set bus(bsn) [expr {$ybot - 3.0}]
 set bus(vgp) [expr {$ybot - 4.0}]
-set bus(vgn) [expr {$ybot - 5.0}]
-set yc [expr {$ybot - 6.5 - $rail(sw4_core,top)}]
+set bus(vgn) [expr {$ybot - 6.5}]
+set yc [expr {$ybot - 8.0 - $rail(sw4_core,top)}]
 set y [expr {$yc + $rail(sw4_core,bottom) - 1.0}]
 foreach net {VSS VDD VCM P1 P2 P1D P2D IB OUTP OUTN} {
   set bus($net.low) $y
@@ -452,7 +452,11 @@ foreach net {VSS VDD P1 P2 IB OUTP OUTN} { set target($net) $bus($net.low) }
 set xspine 0.0
 foreach key [array names rail *,width] { set xspine [expr {max($xspine, $rail($key))}] }
 set xspine [expr {max($xs + $xspine + 1.5, $capright + 1.5, $rowcend + 1.0)}]
-foreach net [lsort [array names taps]] {
+# the inputs sit apart with VSS between them, each beside its own output
+set last {VDD OUTP INN VSS INP OUTN}
+set order {}
+foreach net [lsort [array names taps]] { if {$net ni $last} { lappend order $net } }
+foreach net [concat $order $last] {
   if {[llength $taps($net)] < 2 && $net ni $outside} { continue }
   foreach key [array names ttrack {*,OUT*}] {
     set xstack [expr {[lindex [split $key ,] 0] * $dx + $ttrack($key)}]
