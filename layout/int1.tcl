@@ -64,15 +64,15 @@ proc device {model w l} {
 }
 
 # a row of devices {model w l left gate right body}, every terminal on its own
-# net's rail: sources, drains and bodies below, gates above
-proc row {name devices} {
+# net's rail: sources, drains and bodies below, gates above; order, if given,
+# sets the lower and upper rails from the devices outwards
+proc row {name devices {order {}}} {
   global rail half
   set cells {}
   foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
   load $name -silent
 
-  set bottom {}
-  set top {}
+  lassign $order bottom top
   foreach d $devices {
     lassign $d model w l left gate right body
     foreach net [list $left $right $body] { if {[lsearch $bottom $net] < 0} { lappend bottom $net } }
@@ -301,7 +301,7 @@ set bus(vgp) [expr {$ybot - 4.0}]
 set bus(vgn) [expr {$ybot - 6.5}]
 set yc [expr {$ybot - 8.0 - $rail(sw4_core,top)}]
 set y [expr {$yc + $rail(sw4_core,bottom) - 1.0}]
-foreach net {VSS VDD VCM P1 P2 P1D P2D IB OUTP OUTN} {
+foreach net {VDD VCM P1 P2 IB P1D OUTP VSS OUTN P2D} {
   set bus($net.low) $y
   set y [expr {$y - 1.0}]
 }
@@ -365,10 +365,10 @@ row ota_p [fingers ebmedPQQPNOONd {
   d {pfet_01v8 7.5 2 VDD VDD VDD VDD}
   P {pfet_01v8 7.5 2 mirp mirp VDD VDD} Q {pfet_01v8 7.5 2 OUTP mirp VDD VDD}
   N {pfet_01v8 7.5 2 mirn mirn VDD VDD} O {pfet_01v8 7.5 2 OUTN mirn VDD VDD}
-}]
+}] {{vbn mirp OUTP VDD OUTN mirn IB}}
 row ota_in [fingers dABBAABBAd {
   d {nfet_01v8 30 2 VSS VSS VSS VSS} A {nfet_01v8 30 2 mirp INP tail VSS} B {nfet_01v8 30 2 mirn INN tail VSS}
-}]
+}] {{mirp tail mirn VSS} {INP VSS INN}}
 row ota_t [fingers dttBttd {
   d {nfet_01v8 9 7 VSS VSS VSS VSS} t {nfet_01v8 9 7 tail vbn VSS VSS} B {nfet_01v8 6 7 vbn vbn VSS VSS}
 }]
@@ -384,7 +384,8 @@ row ota_sw [list \
   [list pfet_01v8 0.42 0.15 refresh_hp p1b OUTP VDD] [list pfet_01v8 0.42 0.15 refresh_lp p1b OUTP VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hn p1b OUTN VDD] [list pfet_01v8 0.42 0.15 refresh_ln p1b OUTN VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD] \
-  [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD]]
+  [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD]] \
+  {{p1b p2b VSS vbn cmfb_top cmfb refresh_lp refresh_hp OUTP VDD OUTN refresh_hn refresh_ln}}
 
 # cmfb capacitors {size top bottom}, each plate dropped on metal4 to a rail below
 set caps {
@@ -411,7 +412,7 @@ foreach name {ota_p ota_in ota_t ota_c ota_sw} {
   }
   set y [expr {$y + $rail($name,bottom) - 1.0}]
 }
-set capnets {cmfb OUTP cmfb_top refresh_hp refresh_lp refresh_ln refresh_hn OUTN}
+set capnets {OUTP refresh_hp refresh_lp cmfb cmfb_top refresh_ln refresh_hn OUTN}
 set x $xs
 set ycap [expr {$y - 6.5}]
 foreach c $caps {
@@ -453,11 +454,12 @@ set xspine 0.0
 foreach key [array names rail *,width] { set xspine [expr {max($xspine, $rail($key))}] }
 set xspine [expr {max($xs + $xspine + 1.5, $capright + 1.5, $rowcend + 1.0)}]
 # the inputs sit apart with VSS between them, each beside its own output
-set last {VDD OUTP INN VSS INP OUTN}
+set last {OUTP INN VSS INP OUTN}
 set order {}
 foreach net [lsort [array names taps]] { if {$net ni $last} { lappend order $net } }
 foreach net [concat $order $last] {
   if {[llength $taps($net)] < 2 && $net ni $outside} { continue }
+  if {$net eq "OUTP"} { set xspine [expr {$xspine + 1.5}] }
   foreach key [array names ttrack {*,OUT*}] {
     set xstack [expr {[lindex [split $key ,] 0] * $dx + $ttrack($key)}]
     if {abs($xspine - $xstack) < 1.3} { set xspine [expr {$xstack + 1.3}] }
