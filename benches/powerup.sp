@@ -87,18 +87,18 @@ while k < clocks
 end
 echo "missing_measures = $&missing"
 
-* working point: mean of the last 8 integrating phases
+* working point: mean of the last 12 integrating phases
 let last = clocks - 1
 let wp1 = 0
 let wp2 = 0
 let before1 = 0
 let before2 = 0
 let k = 0
-while k < 8
-  let wp1 = wp1 + cm1[last - k]/8
-  let wp2 = wp2 + cm2[last - k]/8
-  let before1 = before1 + cm1[last - 8 - k]/8
-  let before2 = before2 + cm2[last - 8 - k]/8
+while k < 12
+  let wp1 = wp1 + cm1[last - k]/12
+  let wp2 = wp2 + cm2[last - k]/12
+  let before1 = before1 + cm1[last - 12 - k]/12
+  let before2 = before2 + cm2[last - 12 - k]/12
   let k = k + 1
 end
 let drift_uv = 1e6*abs(wp1 - before1)
@@ -106,11 +106,12 @@ if 1e6*abs(wp2 - before2) > drift_uv
   let drift_uv = 1e6*abs(wp2 - before2)
 end
 
-* the idle pattern moves each common mode by a millivolt or more from one phase to the
-* next, so settling is judged on the mean of four phases, and the ripple is printed apart
+* the idle pattern moves each common mode by several millivolts from one clock to the
+* next, with a period of 2 to 6 clocks, so settling is judged on 12-clock means, which
+* span every such period, and the ripple is printed apart
 let ripple_mv = 0
 let k = 0
-while k < 8
+while k < 12
   if 1e3*abs(cm1[last - k] - wp1) > ripple_mv
     let ripple_mv = 1e3*abs(cm1[last - k] - wp1)
   end
@@ -121,12 +122,18 @@ while k < 8
 end
 echo "ripple_mv = $&ripple_mv"
 
-* last four-phase mean that is more than 1 mV from the working point
+* last 12-clock mean that is more than 1 mV from the working point
 let k = last
-let settled = 3
-while k >= 3
-  let mean1 = (cm1[k] + cm1[k - 1] + cm1[k - 2] + cm1[k - 3])/4
-  let mean2 = (cm2[k] + cm2[k - 1] + cm2[k - 2] + cm2[k - 3])/4
+let settled = 11
+while k >= 11
+  let mean1 = 0
+  let mean2 = 0
+  let j = 0
+  while j < 12
+    let mean1 = mean1 + cm1[k - j]/12
+    let mean2 = mean2 + cm2[k - j]/12
+    let j = j + 1
+  end
   if abs(mean1 - wp1) > 1m
     let settled = k + 1
     break
@@ -138,14 +145,14 @@ while k >= 3
   let k = k - 1
 end
 
-* clocks from VDD at 1.62 V to the end of the first four-phase mean that stays within 1 mV
+* clocks from VDD at 1.62 V to the end of the first 12-clock mean that stays within 1 mV
 let t_settled = (settled + 1)*tclk - 5n
 let counted = ceil((t_settled - t_low)/tclk)
 if counted < 0
   let counted = 0
 end
 
-* a loop that moved by 1 mV over the last 16 phases, or stuck away from VDD/2, counts as
+* a loop that moved by 1 mV over the last 24 clocks, or stuck away from VDD/2, counts as
 * never settled
 let half = vdd_final/2
 let cm1_offset_mv = 1e3*(wp1 - half)
