@@ -39,26 +39,71 @@ while k < 64
 end
 echo "missing_measures = $&missing"
 
-* clocks until both stay within 1 mV of where they end
+* the idle pattern moves each common mode by several millivolts from one clock to the
+* next, with a period of 2 to 6 clocks, so settling is judged on 12-clock means, which
+* span every such period, against the mean of the last 12 clocks
+let wp1 = 0
+let wp2 = 0
+let before1 = 0
+let before2 = 0
+let k = 0
+while k < 12
+  let wp1 = wp1 + cm1[63 - k]/12
+  let wp2 = wp2 + cm2[63 - k]/12
+  let before1 = before1 + cm1[51 - k]/12
+  let before2 = before2 + cm2[51 - k]/12
+  let k = k + 1
+end
+let ripple_mv = 0
+let k = 0
+while k < 12
+  if 1e3*abs(cm1[63 - k] - wp1) > ripple_mv
+    let ripple_mv = 1e3*abs(cm1[63 - k] - wp1)
+  end
+  if 1e3*abs(cm2[63 - k] - wp2) > ripple_mv
+    let ripple_mv = 1e3*abs(cm2[63 - k] - wp2)
+  end
+  let k = k + 1
+end
+echo "ripple_mv = $&ripple_mv"
+
+* clocks to the end of the first 12-clock mean that stays within 1 mV
 let k = 63
-let settled = 0
-while k >= 0
-  if abs(cm1[k] - cm1[63]) > 1m
+let settled = 11
+while k >= 11
+  let mean1 = 0
+  let mean2 = 0
+  let j = 0
+  while j < 12
+    let mean1 = mean1 + cm1[k - j]/12
+    let mean2 = mean2 + cm2[k - j]/12
+    let j = j + 1
+  end
+  if abs(mean1 - wp1) > 1m
     let settled = k + 1
     break
   end
-  if abs(cm2[k] - cm2[63]) > 1m
+  if abs(mean2 - wp2) > 1m
     let settled = k + 1
     break
   end
   let k = k - 1
 end
-let drift_uv = 1e6*abs(cm1[63] - cm1[55]) + 1e6*abs(cm2[63] - cm2[55])
+let settled = settled + 1
+
+* a loop that moved by 1 mV over the last 24 clocks counts as never settled
+let drift_uv = 1e6*abs(wp1 - before1)
+if 1e6*abs(wp2 - before2) > drift_uv
+  let drift_uv = 1e6*abs(wp2 - before2)
+end
+if drift_uv > 1000
+  let settled = 64
+end
 
 * a loop stuck away from VDD/2 also sits still, so it counts as never settled
 let half = v(vdd)[0]/2
-let cm1_offset_mv = 1e3*(cm1[63] - half)
-let cm2_offset_mv = 1e3*(cm2[63] - half)
+let cm1_offset_mv = 1e3*(wp1 - half)
+let cm2_offset_mv = 1e3*(wp2 - half)
 if abs(cm1_offset_mv) > 50
   let settled = 64
 end

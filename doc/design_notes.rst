@@ -43,6 +43,39 @@ OTA2 input common mode at the top of the supply
    and its inputs at 0.811 V. The density miss first seen in that case came from the
    comparator's reset edge above, not from OTA2's headroom.
 
+OTA1 settling depended on the CMFB start state
+   The settle bench starts the CMFB node at 0.65 V and runs one P1 before the step. With
+   the sense capacitors small next to the sink gates, a start error Δ at the CMFB node
+   moves the output common mode by (1 + C_gate/2C_sense)·Δ. With 8/16 sinks at 2 µA the
+   working point was 0.742 V at ss_1v62_m20, the outputs sat 0.2 to 0.3 V high at -20 °C
+   and the step took 2.49 µs. The sinks are now 18/7 at 3 µA, which puts the working
+   point at 0.57 to 0.66 V, and the sense capacitors are 9 × 9 µm.
+
+Mirror pole set the offset floor of OTA1
+   At a fixed current density the mirrors' share of the input-referred offset and
+   flicker falls only as their pole moves toward the P1 crossover. Mirrors of 12/2.4 at
+   2 µA gave σ = 1.22 mV by Pelgrom and a lowest margin of 60.3°. A larger input pair
+   lowers the feedback factor and the P1 crossover, so 15/2 mirrors at 3 µA keep 64.5°.
+
+Power-up judged on a rippling working point
+   With the resized OTA1 and the drawn int1, int1's output common mode moves by about
+   7 mV peak to peak with the idle pattern, whose period was 6 clocks at tt_1v80_27. The
+   power-up bench, which judged four-phase means, counted 36 clocks on a loop that had
+   settled. It now judges 12-clock means, which span every idle period of 2 to 6 clocks,
+   and prints the ripple apart (25 clocks at tt_1v80_27).
+
+CMFB start-up from the VDD rail after the OTA1 resize
+   With the resized OTA1 and int1 extracted, the start-up bench counted 62 to 63 clocks
+   in CI at every corner. Part of it was the bench, which compared each clock with the
+   last one while int1's output common mode moves by about 7 mV with the idle pattern.
+   The bench now judges 12-clock means, as the power-up bench does, and reads 26 to 28
+   clocks from 0 V. From the cmfb nodes at VDD it still reads 61 clocks at tt_1v80_27,
+   33 at ss_1v62_m20 and 32 at ff_1v98_85, with 0.86 mV of drift left over the last 24
+   clocks at tt_1v80_27. The 18/7 sinks put about 2 pF of gate on the CMFB node against
+   refresh capacitors of 5 × 5 µm, so each clock removes only a few percent of a large
+   error. The row is on the pending list until the refresh capacitors are enlarged and
+   int1 is redrawn.
+
 Benches
 -------
 
@@ -89,3 +122,124 @@ Start-up bench could not fail on a stuck loop
    have read as settled at once. The bench now also prints each common mode's offset
    from VDD/2 at the end, and a loop that ends more than 50 mV away counts as never
    settled (64 clocks). At tt_1v80_27 the offsets are 5 mV for int1 and 8 mV for int2.
+
+Settling step taken after the DAC kick
+   With the phases from clkgen and ctrl, the DAC charge reaches int1's outputs through
+   Cs and Cint within about 1 ns of the P2D edge, before the OTA answers. x1 read
+   -0.40 V at the measured P2D crossing, the step came out as 1.29 V and the 0.1 % band
+   widened by 44 %. The step is now taken from the value held at CLK falling, and the
+   window still starts at P2D.
+
+Gain bench cost
+   clkgen, ctrl and comp at reltol 1e-6 take about 2,280 accepted points a clock, and
+   a 31-clock run took 11.2 CPU-minutes at tt_1v80_27. The bench now starts at +0.62 V
+   a side from ``.ic`` with 3 warm-up clocks, 24 clocks in all and 8.0 CPU-minutes,
+   with the same A0 (52.789 dB at 27 °C on the first-cut OTA1).
+
+Runs cut short
+   Each bench with measures in a loop was run once, outside CI, from a scratch copy
+   with its stop time halved (``build/cut/cut.toml``, tt_1v80_27). The start-up bench
+   ended at 125.977 µs, printed 64 missing measures and 64 clocks, and sign-off named
+   the measure that found nothing. The gain bench printed 24 missing measures and
+   ``a0_db = 0``. The power-up bench printed 40 missing measures and 40 clocks. A
+   power-up run stopped 2 ns short, so that every measure still found its point, fired
+   only the end-time check and printed 40 clocks, a miss of its row. These runs used
+   the first-cut OTA1 and the power-up deck before its 12-clock means. The sentinel and
+   end-time code is unchanged since.
+
+ngspice measures do not run on noise
+   ``meas`` refuses a ``.noise`` result, so the noise bench reads the densities at sweep
+   points that fall on the decades and fails if a point is missing. The integral is
+   read from named plots, because the default plot held the 1 Hz to 100 kHz integral
+   and printed 36.5 µV where the band held 16.0 µV.
+
+ngspice vector(n) holds 0 to n-1
+   A sentinel built as ``vector(3) - 1`` would have let a missing density pass. The
+   noise bench builds zeros as ``0*vector(n)``.
+
+Layout
+------
+
+via4 on the MIM contact
+   Magic refuses via4 over the contact of capm, so each top plate reaches its metal5
+   track through a metal4 stub in the gap above the unit, with a row pitch of 14.5 µm.
+
+via2 under capm
+   Rule capm.8 forbids via2 under the plate, so a bottom-plate track under a column
+   takes a metal3 tab into the gap below the unit.
+
+Gate pads under the metal1 area rule
+   The generator's bottom gate pads broke met1.6, so each one gets extra metal1.
+
+Tcl names shadowed Magic's own
+   Procedures named ``switch`` and ``join`` replaced the Tcl built-ins and broke
+   Magic's code. They were renamed.
+
+bsn shorted to vgn
+   After the switch drops moved to the cell ends, one landed on an OTA spine, and a
+   KLayout connectivity check found the short. The spines now start right of the switch
+   row and keep 1.3 µm clear of the output via stacks, which had also shorted OUTP to
+   the supplies.
+
+Finger width moved the simulation
+   The device models bin on the width of a finger. With the first-cut OTA1, a W/L 8/8
+   tail drawn as two fingers of 4 settled in 1.60 µs at ss_1v62_m20 and 85 °C against
+   1.31 µs for the schematic. Every finger is now drawn at the schematic's W/nf.
+
+Magic exits 0 after a script error
+   The Makefile deletes the GDS before the script runs and fails unless it comes back.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the supply,
+temperature and passive ranges with ``make crossings JOBS=2`` (``benches/crossings.toml``)
+on this tree's OTA1. int1 is its schematic there, without wiring estimates, because the
+estimates now come from its extracted layout. The offset figures are nominal runs with
+no mismatch. The 32-clock offset deck and the power-up deck stand for clkgen, ctrl, comp
+and bias, which run only inside the whole modulator. Every case meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - stab1 pm (°)
+     - stab2 pm (°)
+     - settle ts (µs)
+     - offset (mV)
+     - power-up (clocks)
+   * - ss devices, -20 °C, 1.98 V
+     - 66.1
+     - 62.0
+     - 0.502
+     - 1.83
+     - 22
+   * - ff devices, 85 °C, 1.62 V
+     - 65.9
+     - 69.1
+     - 0.381
+     - -0.30
+     - 24
+   * - ff devices, -20 °C, 1.98 V
+     - 64.5
+     - 67.7
+     - 0.390
+     - -0.51
+     - 24
+   * - ss devices, MIM and resistors low
+     - 63.7
+     - 68.6
+     - 0.421
+     - not run
+     - not run
+   * - ff devices, MIM and resistors high
+     - 67.3
+     - 64.0
+     - 0.459
+     - not run
+     - not run
+
+An earlier run of the same cases on the first-cut OTA1, with the power-up bench's
+four-phase means, counted 40 clocks at ff devices, -20 °C and 1.98 V, where int2's output
+common mode moved by about 4 mV with the idle pattern. The resized OTA1 and the 12-clock
+means of the power-up bench read 24 clocks there.

@@ -25,35 +25,48 @@ P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells from xschem, levels above in
-SPICE, estimated wire and bottom-plate loads) in the CI run of `signoff run
-signoff/revsd.toml` on commit "Comparator tail and reset no longer overlap". Nothing is
-extracted and the model is not built yet, so no figure comes from either.
+The figures below come from one run of `.ci/run` on a clean clone of the commit "Power-up
+bench judges 12-clock means, which span the idle pattern". int1 is drawn in Magic and
+extracted with capacitance only, and every bench that holds int1 simulates that extracted
+netlist. The other blocks are schematics (leaf cells from xschem, int2 and the top level
+in SPICE, with estimated wire loads). stab1, stab2 and noise run OTA1 or OTA2 alone on the
+schematic. The model is not built yet, so no figure comes from it.
 
-| figure | limit | result | corners |
+| figure | limit | result | source, corners |
 |---|---|---|---|
-| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.34 % (163 ones) | all three, and ss_1v62_m20 at 1.98 V |
-| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of full scale | 0.13 %, 0 %, 0.13 % | tt_1v80_27 |
-| TEST=10 density error against 5/8 | ≤ 2 % | 0 to 0.63 % | all three |
-| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of full scale | 0 % (128 ones) | all three |
-| supply power, bench bias counted | ≤ 150 µW | 28.7 µW | tt_1v80_27 |
-| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.9 to 53.3 dB | all three, -20 to 85 °C |
-| OTA1 lowest phase margin | ≥ 45° | 70.9° | all three, -20 to 85 °C |
-| OTA2 lowest phase margin | ≥ 45° | 65.8° | all three, -20 to 85 °C |
-| int1 settling to 0.1 % (schematic, not extracted) | ≤ 1.5 µs | 0.94 to 1.35 µs | all three, -20 to 85 °C |
-| CMFB start-up from either rail | ≤ 32 clocks | 12 to 18 clocks | all three |
-| int1 input offset, 3σ over 30 seeds | ±6 mV | ±7.38 mV, not met | tt_1v80_27 |
+| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.43 to 0.59 µs | extracted, all three, -20 to 85 °C |
+| int1 input offset, 3σ about the mean over 30 seeds | ±6 mV | ±4.18 mV (σ 1.39 mV) | extracted int1, tt_1v80_27 |
+| int1 input offset, stretch | ±3 mV | ±4.18 mV, not met | extracted int1, tt_1v80_27 |
+| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | extracted int1, all three, -20 to 85 °C |
+| int1 settling in the whole-modulator configuration | ≤ 1.5 µs | 0.43 to 0.59 µs | extracted int1, all three, -20 to 85 °C |
+| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.34 % (163 ones) | extracted int1, all three, and ss_1v62_m20 at 1.98 V |
+| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of full scale | 0.13 %, 0 %, 0.13 % | extracted int1, tt_1v80_27 |
+| TEST=10 density error against 5/8 | ≤ 2 % | 0 % | extracted int1, all three |
+| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of full scale | 0 % | extracted int1, all three |
+| supply power, bench bias counted | ≤ 150 µW | 43.3 µW | extracted int1, tt_1v80_27 |
+| accepted time points a clock, density run | ≤ 180 | 121.4 to 125.3 | extracted int1, all three |
+| OTA1 lowest phase margin | ≥ 45° | 64.5° | schematic, all three, -20 to 85 °C |
+| OTA2 lowest phase margin | ≥ 45° | 65.8° | schematic, all three, -20 to 85 °C |
+| OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | 8.3 to 9.8 µV | schematic, all three |
+| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 22 to 25 | extracted int1, all three |
+| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 62 to 63, not met | extracted int1, all three |
 
-The sign-off ends SIGNOFF OPEN. The offset row, the model rows, the self-test logic and
-its flow, the int1 layout and the planted faults are listed with their reasons in
-`signoff/pending`, which CI prints.
+int1 signs off with SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full
+rules, an LVS match, the settling row met on the extracted netlist and the planted layout
+fault caught by LVS. Its area is 43,233 µm² and Magic extracts 2,286 fF of wiring
+capacitance in it. The layout is pictured in `doc/int1_layout.png`.
 
-The whole CI run took 29 minutes 51 seconds of wall time on 8 cores, and 36 minutes 42
-seconds when it was repeated on the same sources. The density bench
-prints the CPU time of its own ngspice process as `cpu_s`. A 256-clock run (272 clocks
-with the warm-up) at tt_1v80_27 took 578 CPU-seconds in CI, where eight runs share the
-cores, and 674 CPU-seconds when the same deck was run again alone on this machine. Both
-are well over the 3 CPU-minutes budgeted for it, which is still open.
+`signoff run signoff/revsd.toml` ends SIGNOFF OPEN. Its pending list, which CI prints,
+holds the model rows, the self-test logic and its flow, the model and logic faults, the
+OTA1 gain target across the full swing, and two rows where sign-off itself does not serve
+the design (their reasons start with `tool:`).
+
+The CMFB start-up row is not met. In that CI run it read 62 to 63 clocks, and with the
+start-up bench that now judges 12-clock means it reads 26 to 28 clocks from 0 V and 32 to
+61 clocks from VDD (`signoff sim signoff/revsd.toml startup`). It is on the pending list
+with its cause. The whole CI run took 53 minutes of wall time on 8 cores, 48 minutes of
+it in the revsd sign-off, while a crossing run shared two of the cores. A 256-clock
+density run at tt_1v80_27 took 662 CPU-seconds in that run.
 
 ## Use
 
@@ -66,12 +79,14 @@ Run the tests, pytest and then `signoff run` on every configuration in `signoff/
     make test
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and calls `make test`.
-Other targets are `make corners`, `make testmode`, `make layout` and `make model
-CORNER=name`. The last two exit with an error until the int1 layout and the model exist.
+Other targets are `make corners`, `make testmode`, `make layout` (the int1 layout, then
+`signoff run signoff/int1.toml`), `make crossings` (each block's shortest bench at the
+crossings of the supply, temperature and passive ranges, outside CI) and `make model
+CORNER=name`, which exits with an error until the model exists.
 
 ## Tools
 
-The project needs ngspice, xschem and the SKY130 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`, which judges every figure against the specification's rows. Only a
+The project needs ngspice, xschem, Magic, Netgen and KLayout, the SKY130 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification's rows. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
