@@ -64,7 +64,7 @@ the design (their reasons start with `tool:`).
 The CMFB start-up row is not met. In that CI run it read 62 to 63 clocks, and with the
 start-up bench that now judges 12-clock means it reads 26 to 28 clocks from 0 V and 32 to
 61 clocks from VDD (`signoff sim signoff/revsd.toml startup`). It is on the pending list
-with its cause. The whole CI run took 53 minutes of wall time on 8 cores, 48 minutes of
+with its cause. The whole CI run took 51 minutes of wall time on 8 cores, 48 minutes of
 it in the revsd sign-off, while a crossing run shared two of the cores. A 256-clock
 density run at tt_1v80_27 took 662 CPU-seconds in that run.
 
