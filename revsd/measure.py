@@ -160,7 +160,7 @@ def sndr_db(bits):
     return 10 * math.log10(signal / noise)
 
 
-def read_log_values(path):
+def read_text(path):
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -168,6 +168,11 @@ def read_log_values(path):
         raise MeasureError(f"{path}: no such file") from None
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+    return path, text
+
+
+def read_log_values(path):
+    path, text = read_text(path)
 
     values = {}
     for line in text.splitlines():
@@ -201,13 +206,7 @@ def ngspice_cpu_seconds(pid=None, proc=Path("/proc")):
 
 
 def read_rusage(path):
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    path, text = read_text(path)
 
     labels = {label: name for name, label in RUSAGE.items()}
     counts = {}
