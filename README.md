@@ -26,7 +26,7 @@ P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of the commit "Power-up
-bench judges 12-clock means, which span the idle pattern". int1 is drawn in Magic and
+bench judges 12-clock means; CMFB start-up from the VDD rail is pending". int1 is drawn in Magic and
 extracted with capacitance only, and every bench that holds int1 simulates that extracted
 netlist. The other blocks are schematics (leaf cells from xschem, int2 and the top level
 in SPICE, with estimated wire loads). stab1, stab2 and noise run OTA1 or OTA2 alone on the
@@ -49,7 +49,7 @@ schematic. The model is not built yet, so no figure comes from it.
 | OTA2 lowest phase margin | ≥ 45° | 65.8° | schematic, all three, -20 to 85 °C |
 | OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | 8.3 to 9.8 µV | schematic, all three |
 | power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 22 to 25 | extracted int1, all three |
-| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 62 to 63, not met | extracted int1, all three |
+| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 26 to 28 from 0 V, 32 to 61 from VDD, not met | extracted int1, all three |
 
 int1 signs off with SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full
 rules, an LVS match, the settling row met on the extracted netlist and the planted layout
@@ -61,12 +61,10 @@ holds the model rows, the self-test logic and its flow, the model and logic faul
 OTA1 gain target across the full swing, and two rows where sign-off itself does not serve
 the design (their reasons start with `tool:`).
 
-The CMFB start-up row is not met. In that CI run it read 62 to 63 clocks, and with the
-start-up bench that now judges 12-clock means it reads 26 to 28 clocks from 0 V and 32 to
-61 clocks from VDD (`signoff sim signoff/revsd.toml startup`). It is on the pending list
-with its cause. The whole CI run took 51 minutes of wall time on 8 cores, 48 minutes of
-it in the revsd sign-off, while a crossing run shared two of the cores. A 256-clock
-density run at tt_1v80_27 took 662 CPU-seconds in that run.
+The CMFB start-up row is not met from the VDD rail, where OTA1's CMFB refresh capacitors
+are small against its sink gates. It is on the pending list with its cause. The whole CI
+run took 48 minutes 28 seconds of wall time on 8 cores, and a 256-clock density run at
+tt_1v80_27 took 700 CPU-seconds in it.
 
 ## Use
 
