@@ -25,9 +25,9 @@ P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the commit "Power-up
-bench judges 12-clock means; CMFB start-up from the VDD rail is pending". int1 is drawn in Magic and
-extracted with capacitance only, and every bench that holds int1 simulates that extracted
+The figures below come from one run of `.ci/run` on a clean clone of the commit "Start-up
+bench judges 12-clock means; CMFB start-up from the VDD rail is pending". int1 is drawn in
+Magic and extracted with capacitance only, and every bench that holds int1 simulates that extracted
 netlist. The other blocks are schematics (leaf cells from xschem, int2 and the top level
 in SPICE, with estimated wire loads). stab1, stab2 and noise run OTA1 or OTA2 alone on the
 schematic. The model is not built yet, so no figure comes from it.
