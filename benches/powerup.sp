@@ -107,8 +107,8 @@ if 1e6*abs(wp2 - before2) > drift_uv
 end
 
 * the idle pattern moves each common mode by several millivolts from one clock to the
-* next, with a period of 2 to 6 clocks, so settling is judged on 12-clock means, which
-* span every such period, and the ripple is printed apart
+* next, with a period of 4 or 6 clocks, so settling is judged on 12-clock means, which
+* span whole periods of 2, 3, 4 and 6 clocks, and the ripple is printed apart
 let ripple_mv = 0
 let k = 0
 while k < 12

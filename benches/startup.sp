@@ -40,8 +40,8 @@ end
 echo "missing_measures = $&missing"
 
 * the idle pattern moves each common mode by several millivolts from one clock to the
-* next, with a period of 2 to 6 clocks, so settling is judged on 12-clock means, which
-* span every such period, against the mean of the last 12 clocks
+* next, with a period of 4 or 6 clocks, so settling is judged on 12-clock means, which
+* span whole periods of 2, 3, 4 and 6 clocks, against the mean of the last 12 clocks
 let wp1 = 0
 let wp2 = 0
 let before1 = 0

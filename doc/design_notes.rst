@@ -61,7 +61,7 @@ Power-up judged on a rippling working point
    With the resized OTA1 and the drawn int1, int1's output common mode moves by about
    7 mV peak to peak with the idle pattern, whose period was 6 clocks at tt_1v80_27. The
    power-up bench, which judged four-phase means, counted 36 clocks on a loop that had
-   settled. It now judges 12-clock means, which span every idle period of 2 to 6 clocks,
+   settled. It now judges 12-clock means, which span whole idle periods of 2, 3, 4 and 6 clocks,
    and prints the ripple apart (25 clocks at tt_1v80_27).
 
 CMFB start-up from the VDD rail after the OTA1 resize

@@ -38,7 +38,7 @@ schematic. The model is not built yet, so no figure comes from it.
 | int1 input offset, 3σ about the mean over 30 seeds | ±6 mV | ±4.18 mV (σ 1.39 mV) | extracted int1, tt_1v80_27 |
 | int1 input offset, stretch | ±3 mV | ±4.18 mV, not met | extracted int1, tt_1v80_27 |
 | OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | extracted int1, all three, -20 to 85 °C |
-| int1 settling in the whole-modulator configuration | ≤ 1.5 µs | 0.43 to 0.59 µs | extracted int1, all three, -20 to 85 °C |
+| int1 settling, loaded by int2 and the comparator, in `signoff/revsd.toml` | ≤ 1.5 µs | 0.43 to 0.59 µs | extracted int1, all three, -20 to 85 °C |
 | ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.34 % (163 ones) | extracted int1, all three, and ss_1v62_m20 at 1.98 V |
 | transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of full scale | 0.13 %, 0 %, 0.13 % | extracted int1, tt_1v80_27 |
 | TEST=10 density error against 5/8 | ≤ 2 % | 0 % | extracted int1, all three |
