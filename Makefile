@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := clkgen ctrl sw sw4 ota1 ota2 comp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -8,9 +9,25 @@ CORNER ?= tt_1v80_27
 MODEL_CORNERS := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist typ corners crossings layout model window testmode selftest test clean
+# cores for each configuration in make test: the whole-modulator rows take the most
+cores = $(if $(filter revsd,$(1)),6,2)
 
-all: netlist
+# drawn blocks; int1.tcl also writes the switch cells sw and sw4
+BLOCKS := int1
+GDS := $(BLOCKS:%=build/layout/%.gds)
+
+.PHONY: all venv netlist gds typ corners crossings layout model window testmode selftest test clean
+
+all: netlist gds
+
+# numpy, scipy and pytest in a virtual environment, because the system Python may refuse pip
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	@touch $@
+
+gds: $(GDS)
 
 netlist: $(NETLISTS)
 
@@ -20,21 +37,18 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-typ: netlist
-	signoff sim signoff/revsd.toml density --corner tt_1v80_27
-	signoff sim signoff/revsd.toml transfer --corner tt_1v80_27
-	signoff sim signoff/revsd.toml testmode --corner tt_1v80_27
+typ: netlist gds venv
+	signoff sim signoff/revsd.toml density transfer testmode --corner tt_1v80_27 -j $(or $(JOBS),5)
 
-corners: netlist
+corners: netlist gds venv
 	signoff run signoff/revsd.toml -v
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings: netlist
+crossings: netlist gds venv
 	signoff sim benches/crossings.toml stab1 stab2 settle offset powerup $(if $(JOBS),-j $(JOBS))
 
-testmode: netlist
-	signoff sim signoff/revsd.toml shorted
-	signoff sim signoff/revsd.toml testmode
+testmode: netlist gds venv
+	signoff sim signoff/revsd.toml shorted testmode -j $(or $(JOBS),6)
 
 build/selftest/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_window.svh benches/selftest_cosim.sv
 	@mkdir -p build/selftest
@@ -42,31 +56,41 @@ build/selftest/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_window.svh bench
 
 # TEST=10 and TEST=01 on transistors over 1024 clocks, counted by the RTL, outside CI;
 # COUNT=n runs n clocks after 4 warm-up clocks instead, to try the set-up
-selftest: netlist build/layout/int1.gds build/selftest/selftest_cosim.vvp
+selftest: netlist gds venv build/selftest/selftest_cosim.vvp
 	signoff sim benches/selftest.toml selftest10 selftest01 --corner tt_1v80_27 $(if $(JOBS),-j $(JOBS)) $(if $(COUNT),--at count=$(COUNT) --at warmup=4)
 
 # magic exits 0 after a script error, so the GDS is removed first and must come back
-build/layout/int1.gds: layout/int1.tcl
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/layout/int1.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-layout: netlist build/layout/int1.gds
+layout: netlist gds venv
 	signoff run signoff/int1.toml
 
-model: netlist build/layout/int1.gds
+model: netlist gds venv
 	signoff sim signoff/revsd.toml model --corner $(CORNER) $(if $(JOBS),-j $(JOBS))
 
 # the model bench at every corner, then the self-test window and its bitstreams from its
 # parameter files
-window: netlist build/layout/int1.gds
+window: netlist gds venv
 	signoff sim signoff/revsd.toml model $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m revsd.window $(foreach corner,$(MODEL_CORNERS),build/signoff/revsd.sim.model/spec/model/$(corner)/parameters.json)
 
-test: netlist build/layout/int1.gds
+# the configurations run side by side, each with its own share of the cores; the
+# last lines of every one are printed, and any that fails fails the target
+test: netlist gds venv
 	$(PYTHON) -m pytest -q tests
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/test
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(call cores,$$name) > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; status=0; for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then echo "== $$name: exit 0"; else echo "== $$name: FAILED"; status=1; fi; \
+	  cat build/test/$$name.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ run
 meas tran idd avg i(vdd) from=$&t_window to=$&t_stop
 let p_uw = -1e6*vdd_v*idd
 echo "p_uw = $&p_uw"
-shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m revsd.measure cpu
 
 * counts for the post-script's points and iterations a clock
 let run_clocks = t_stop/tclk

@@ -19,6 +19,6 @@ let vos_mv = 1e3*vg
 let x1_mv = 1e3*x1
 echo "vos_mv = $&vos_mv"
 echo "x1_mv = $&x1_mv"
-shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m revsd.measure cpu
 .endc
 .end

@@ -41,5 +41,5 @@ echo "rtl_busy = $&rtl_busy"
 echo "rtl_done = $&rtl_done"
 echo "rtl_pass = $&rtl_pass"
 echo "rtl_count = $&rtl_count"
-shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m revsd.measure cpu
 .endc

@@ -9,6 +9,6 @@ set num_threads=1
 save v(clk) v(dout) v(vdd) v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin)
 run
 .include benches/report.inc
-shell PYTHONPATH=$ROOT python3 -m revsd.measure cpu
+shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m revsd.measure cpu
 .endc
 .end
