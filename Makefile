@@ -16,7 +16,7 @@ cores = $(if $(filter revsd,$(1)),6,2)
 BLOCKS := int1
 GDS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all venv netlist gds typ corners crossings layout model window testmode selftest test clean
+.PHONY: all venv netlist gds typ corners crossings layout model window testmode schematic selftest test clean
 
 all: netlist gds
 
@@ -42,6 +42,11 @@ typ: netlist gds venv
 
 corners: netlist gds venv
 	signoff run signoff/revsd.toml -v
+
+# the figures that both views run, on the schematics at the three corners, outside CI
+schematic: netlist gds venv
+	signoff sim signoff/revsd.toml density testmode offset gain --schematic --out build/schematic/revsd -j $(or $(JOBS),8)
+	signoff sim signoff/int1.toml settle --schematic --out build/schematic/int1 -j $(or $(JOBS),8)
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: netlist gds venv

@@ -5,13 +5,16 @@
 .include spice/revsd.sp
 
 .param tclk={1/fclk}
-.param tw={(warmup + 0.25)*tclk}
+* pd_clocks > 0 starts the run in power-down, released on the rising CLK edge at
+* pd_clocks*tclk less pd_lead; the warm-up counts from there
+.param pd_on={pd_clocks > 0 ? 1 : 0} t_release={pd_clocks*tclk - pd_lead}
+.param tw={(pd_clocks + warmup + 0.25)*tclk}
 .param tstop={tw + count*tclk + 0.25*tclk}
 
 * supplies; the bench bias current is drawn from vdd, so i(vdd) holds it
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ibias {ibias}
+iib vdd ibias pwl(0 {ibias*(1 - pd_on)} {t_release} {ibias*(1 - pd_on)} {t_release + 2n} {ibias})
 
 * input and reference through their source resistances
 vinp sinp 0 {vcm + vin/2}
@@ -32,10 +35,14 @@ cvcm vcm 0 10p
 vclk sclk 0 pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2 - 2n} {tclk})
 rclk sclk clk 100
 
-vtest1 test1 0 {test1*vdd}
-vtest0 test0 0 {test0*vdd}
+vtest1 stest1 0 {test1*vdd}
+vtest0 stest0 0 {test0*vdd}
+rtest1 stest1 test1 100
+rtest0 stest0 test0 100
+vpd spd 0 pwl(0 {vdd*pd_on} {t_release} {vdd*pd_on} {t_release + 2n} 0)
+rpd spd pd 100
 
-xdut vinp vinn vrefp vrefn vcm clk test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start}
+xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start}
 
 * next stage: the self-test counter's input and routing
 cdout dout 0 50f
@@ -53,3 +60,5 @@ vptw ptw 0 {tw}
 vptstop ptstop 0 {tstop}
 vpwarm pwarm 0 {warmup}
 vpvin pvin 0 {vin}
+vppd ppd 0 {pd_clocks}
+vptrel ptrel 0 {t_release}

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib vdd ibias {ibias}
-xbias ibias ib1 ib2 vdd vss bias
+xbias ibias ib1 ib2 vss vdd vss bias
 
 * differential input about vcm from a single source
 vvcm vcm 0 {vcm}

@@ -1,6 +1,10 @@
 * int1 input-referred offset with TEST=01, 32 clocks from the start state
-.param vin=0 test1=0 test0=1 warmup=0 count=32 cmfb_start=0.65
+.param vin=0 test1=0 test0=1 warmup=0 count=32 cmfb_start=0.65 pd_clocks=0 pd_lead=0
 .include benches/modulator.inc
+
+* the offset is a millivolt between two nodes near 0.9 V, which the default tolerance
+* blurs by about 0.4 mV
+.option reltol=1e-4 vntol=1e-9
 
 .tran 200n {32*tclk + 50n}
 

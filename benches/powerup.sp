@@ -32,8 +32,10 @@ vtest1 stest1 0 0
 rtest1 stest1 test1 100
 vtest0 stest0 0 0
 rtest0 stest0 test0 100
+vpd spd 0 0
+rpd spd pd 100
 
-xdut vinp vinn vrefp vrefn vcm clk test1 test0 ibias dout vdd vss revsd
+xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd
 cdout dout 0 50f
 
 vptclk ptclk 0 {tclk}

@@ -6,9 +6,11 @@ module selftest_cosim (
     output logic [13:0] pins_out
 );
 
+    // the modulator deck holds PD low through the self-test
     selftest dut (
         .clk(pins_in[5]),
         .rst_n(pins_in[4]),
+        .pd(1'b0),
         .start(pins_in[3]),
         .test(pins_in[2:1]),
         .dout(pins_in[0]),

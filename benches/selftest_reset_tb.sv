@@ -7,6 +7,7 @@ module selftest_reset_tb;
 
     logic        clk = 1'b1;
     logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
     logic        start = 1'b0;
     logic [1:0]  test = 2'b00;
     logic        dout = 1'b0;
@@ -90,6 +91,21 @@ module selftest_reset_tb;
                 rst_n = 1'b0;
                 #1 check("in reset");
                 @(negedge clk) rst_n = 1'b1;
+            end
+        join
+
+        // power-down in a count, with a reset inside it
+        fork
+            count_with(2'b01, 4, 300);
+            begin
+                repeat (100) @(posedge clk);
+                pd = 1'b1;
+                repeat (20) @(posedge clk);
+                rst_n = 1'b0;
+                #1 check("in reset");
+                @(negedge clk) rst_n = 1'b1;
+                repeat (20) @(posedge clk);
+                pd = 1'b0;
             end
         join
 

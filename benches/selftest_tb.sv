@@ -14,6 +14,7 @@ module selftest_tb;
 
     logic        clk = 1'b1;
     logic        rst_n = 1'b0;
+    logic        pd = 1'b0;
     logic        start = 1'b0;
     logic [1:0]  test = 2'b00;
     logic        dout = 1'bx;
@@ -217,6 +218,63 @@ module selftest_tb;
         end
     endtask
 
+    // power-down in the middle of a count in the window: the count ends at once with done
+    // high and pass low, holds through power-down, and a start raised there is ignored
+    task automatic run_power_down(input logic [1:0] mode, input logic [10:0] total);
+        logic [10:0] held;
+        cases++;
+        for (int i = 0; i < LENGTH; i++)
+            bits[i] = ((i + 1) * total / LENGTH) != (i * total / LENGTH);
+        @(posedge clk);
+        test = mode;
+        #(START_DELAY) start = 1'b1;
+        for (int i = 0; i < 300; i++) begin
+            @(posedge clk);
+            fork
+                drive_bit(bits[i]);
+                begin
+                    #(START_DELAY);
+                    if (i == 0) start = 1'b0;
+                    if (i == 299) pd = 1'b1;
+                end
+            join
+        end
+        @(negedge clk);
+        #1;
+        held = count;
+        if (busy !== 1'b0 || done !== 1'b1 || pass !== 1'b0)
+            fail($sformatf("power-down %b: at entry busy=%b done=%b pass=%b", mode, busy, done, pass));
+        for (int i = 0; i < 20; i++) begin
+            @(posedge clk);
+            fork
+                drive_bit(1'b1);
+                begin
+                    #(START_DELAY);
+                    if (i == 5) start = 1'b1;
+                    if (i == 19) pd = 1'b0;
+                end
+            join
+            @(negedge clk);
+            #1;
+            if (busy !== 1'b0 || done !== 1'b1 || pass !== 1'b0 || count !== held)
+                fail($sformatf("power-down %b: clock %0d in it busy=%b done=%b pass=%b count=%0d",
+                               mode, i + 1, busy, done, pass, count));
+        end
+        for (int i = 0; i < 4; i++) begin
+            @(posedge clk);
+            drive_bit(1'b0);
+            @(negedge clk);
+            #1;
+            if (busy !== 1'b0 || done !== 1'b1 || count !== held)
+                fail($sformatf("power-down %b: clock %0d after it, with start high, busy=%b done=%b",
+                               mode, i + 1, busy, done));
+        end
+        start = 1'b0;
+        @(posedge clk);
+        #(DOUT_HOLD) dout = 1'bx;
+        $display("case power_down_%b count %0d held", mode, held);
+    endtask
+
     initial begin
         if (!$value$plusargs("cases=%s", case_dir)) case_dir = "tests/cases/selftest";
 
@@ -228,6 +286,12 @@ module selftest_tb;
 
         run_edges(2'b01, OFFSET_LO, OFFSET_HI);
         run_edges(2'b10, GAIN_LO, GAIN_HI);
+
+        // power-down in a count, then a whole count that must pass again
+        run_power_down(2'b10, GAIN_LO + 11'd2);
+        for (int i = 0; i < LENGTH; i++)
+            bits[i] = ((i + 1) * (GAIN_LO + 2) / LENGTH) != (i * (GAIN_LO + 2) / LENGTH);
+        run_count("after_power_down", 2'b10, 1'b1, 1'b0);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

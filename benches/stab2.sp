@@ -32,7 +32,7 @@ cwire_out out vss 30f
 * one ota in a phase network with its own bias cell and servo
 .subckt stage vgp vgn outp outn inp inn p1 p2 vcm vdd vss ocm_target
 ibench vdd ibias {ibias}
-xbias ibias ib_spare ib vdd vss bias
+xbias ibias ib_spare ib vss vdd vss bias
 xota inp inn outp outn vcm ib p1 p2 vdd vss ota2
 rvgp vgp vgcm 1e12
 rvgn vgn vgcm 1e12
@@ -46,7 +46,10 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vvcm vcm_source 0 {vcm}
 rvcm vcm_source vcm 100
-vtarget ocm_target 0 {vdd / 2}
+* the clocked runs put the output common mode 16 to 27 mV above vdd/2; ocm_shift moves
+* the servo's target to try that level
+.param ocm_shift=0
+vtarget ocm_target 0 {vdd / 2 + ocm_shift}
 
 * integrating phase, differential
 xdm2 xp2 xn2 op2 on2 yn2 yp2 vss vdd vcm vdd vss ocm_target stage

@@ -3,6 +3,7 @@
 module selftest (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic        start,
     input  logic [1:0]  test,
     input  logic        dout,
@@ -34,7 +35,8 @@ module selftest (
     assign total = count + {10'd0, dout};
 
     // a count begins on a rising edge of start, which is ignored while busy,
-    // so a start held high runs one count
+    // so a start held high runs one count; power-down holds every register but
+    // start_seen, and ends a running count with done high and pass low
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen <= 1'b0;
@@ -46,7 +48,13 @@ module selftest (
             mode <= 2'b00;
         end else begin
             start_seen <= start;
-            if (busy) begin
+            if (pd) begin
+                if (busy) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    pass <= 1'b0;
+                end
+            end else if (busy) begin
                 count <= total;
                 left <= left - 10'd1;
                 if (left == 10'd0) begin

@@ -1,10 +1,11 @@
 * revsd, second-order single-bit modulator
 
-.subckt revsd VINP VINN VREFP VREFN VCM CLK TEST1 TEST0 IBIAS DOUT VDD VSS params: cmfb_start=0
+.subckt revsd VINP VINN VREFP VREFN VCM CLK PD TEST1 TEST0 IBIAS DOUT VDD VSS params: cmfb_start=0
 
-xclk CLK P1 P1D P2 P2D VDD VSS clkgen
+* power-down taken on a rising CLK edge holds P1 and P1D high, and turns the mirrors off
+xclk CLK PD P1 P1D P2 P2D VDD VSS clkgen
 xctrl P1D P2D DOUT QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN VDD VSS ctrl
-xbias IBIAS ib1 ib2 VDD VSS bias
+xbias IBIAS ib1 ib2 PD VDD VSS bias
 
 xint1 VINP VINN VREFP VREFN VCM P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN ib1 x1p x1n VDD VSS int1
 * cmfb start state, set here so that it follows int1 into its extracted netlist;

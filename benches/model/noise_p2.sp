@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib vdd ibias {ibias}
-xbias ibias ib1 ib2 vdd vss bias
+xbias ibias ib1 ib2 vss vdd vss bias
 
 * reference and phases from the bench, the dac at +vref
 vrfp srfp 0 {vrefp}

@@ -1,0 +1,4 @@
+* int1 dc gain across its output swing, twenty packets from +0.62 V to -0.62 V a side
+.param packets=20 warmup=3
+.include benches/gain.inc
+.end

@@ -1,0 +1,195 @@
+"""Centroids of the capacitor groups of a drawn integrator, from Magic's extraction."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from collections import Counter
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+SUPPLIES = {"VSS", "VDD", "None"}
+GENERATED = re.compile(r"^a_.*#$")
+
+EXTRACT = """gds read {gds}
+load {cell}
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+extract no all
+extract do local
+extract all
+quit -noprompt
+"""
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+def parse_ext(text):
+    """Unit positions in um and plate nets of every MIM in a flat .ext file."""
+    scale = None
+    units = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("scale "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise ExtractionError(f"line {number}: garbled scale line")
+            scale = float(fields[3]) * 1e-8
+        if not line.startswith("device ") or MIM not in line:
+            continue
+        if scale is None:
+            raise ExtractionError(f"line {number}: device before the scale line")
+        fields = line.split()
+        try:
+            x = (int(fields[3]) + int(fields[5])) / 2 * scale
+            y = (int(fields[4]) + int(fields[6])) / 2 * scale
+            size = (fields[7], fields[8])
+            nets = [field.strip('"') for field in fields[10:] if field.startswith('"')]
+        except (IndexError, ValueError) as error:
+            raise ExtractionError(f"line {number}: garbled device line") from error
+        if len(nets) != 2 or not size[0].startswith("w=") or not size[1].startswith("l="):
+            raise ExtractionError(f"line {number}: garbled device line")
+        units.append({"x": x, "y": y, "size": size, "nets": nets})
+    if scale is None:
+        raise ExtractionError("no scale line")
+    return units
+
+
+def parse_netlist(text):
+    """Plate nets and size of every MIM in a SPICE netlist, in the form that groups takes."""
+    units = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3] != MIM or not fields[0].lower().startswith("x"):
+            continue
+        size = tuple(sorted(field for field in fields[4:] if field.startswith(("w=", "l="))))
+        if len(size) != 2:
+            raise ExtractionError(f"garbled netlist line: {line}")
+        units.append({"x": 0.0, "y": 0.0, "size": size, "nets": fields[1:3]})
+    return units
+
+
+def sizes(named):
+    return sorted(len(members) for members in named.values())
+
+
+def groups(units):
+    """Unit capacitors joined by their signal nets; dummies on a supply are left out."""
+    if not units:
+        raise ExtractionError("no MIM capacitor in the extraction")
+    size = Counter(unit["size"] for unit in units).most_common(1)[0][0]
+    array = [unit for unit in units if unit["size"] == size]
+    xs = [u["x"] for u in array]
+    ys = [u["y"] for u in array]
+    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+
+    parent = {}
+
+    def find(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    active = [u for u in array if not SUPPLIES.intersection(u["nets"])]
+    for unit in active:
+        a, b = unit["nets"]
+        parent[find(a)] = find(b)
+
+    found = {}
+    for unit in active:
+        found.setdefault(find(unit["nets"][0]), []).append(unit)
+    named = {}
+    for members in found.values():
+        nets = {net for unit in members for net in unit["nets"]}
+        labels = sorted(net.lower() for net in nets if not GENERATED.match(net))
+        if not labels:
+            raise ExtractionError("a capacitor group has no labelled net")
+        named["_".join(labels)] = members
+    return centre, named
+
+
+def partner(name):
+    swap = {"p": "n", "n": "p"}
+    return "_".join(part[:-1] + swap.get(part[-1], part[-1]) for part in name.split("_"))
+
+
+def offsets(centre, named):
+    """Each group's centroid offset from the array's centre, and each p/n pair's midpoint's."""
+    cx, cy = centre
+    centroid = {}
+    for name, members in named.items():
+        centroid[name] = (sum(u["x"] for u in members) / len(members) - cx,
+                          sum(u["y"] for u in members) / len(members) - cy)
+    figures = {}
+    worst = 0.0
+    for name, (dx, dy) in sorted(centroid.items()):
+        figures[f"offset_um_{name}"] = math.hypot(dx, dy)
+        if len(named[name]) > 1:
+            worst = max(worst, math.hypot(dx, dy))
+    pairs = 0
+    for name in sorted(centroid):
+        other = partner(name)
+        if other == name or other not in centroid or name > other:
+            continue
+        mx = (centroid[name][0] + centroid[other][0]) / 2
+        my = (centroid[name][1] + centroid[other][1]) / 2
+        figures[f"pair_um_{name}"] = math.hypot(mx, my)
+        worst = max(worst, math.hypot(mx, my))
+        pairs += 1
+    if pairs == 0:
+        raise ExtractionError("no p and n pair of capacitor groups")
+    figures["groups"] = len(centroid)
+    figures["pairs"] = pairs
+    figures["offset_um"] = worst
+    return figures
+
+
+def extract(gds, cell, work):
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    script = os.path.join(work, "extract.tcl")
+    with open(script, "w") as handle:
+        handle.write(EXTRACT.format(gds=os.path.abspath(gds), cell=cell))
+    with open(os.path.join(work, "magic.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script],
+                       cwd=work, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                       timeout=600, check=True)
+    path = os.path.join(work, f"{cell}_flat.ext")
+    if not os.path.exists(path):
+        raise ExtractionError(f"Magic wrote no {cell}_flat.ext")
+    with open(path) as handle:
+        return handle.read()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m revsd.centroid")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    if not os.path.exists(args.gds):
+        print(f"error: there is no file {args.gds}", file=sys.stderr)
+        return 1
+    work = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        centre, named = groups(parse_ext(extract(args.gds, args.cell, work)))
+        # the groups must be those of the netlist that sign-off simulates
+        if netlist:
+            with open(netlist) as handle:
+                expected = sizes(groups(parse_netlist(handle.read()))[1])
+            if sizes(named) != expected:
+                raise ExtractionError(f"groups of {sizes(named)} units, the netlist has {expected}")
+        figures = offsets(centre, named)
+    except (ExtractionError, subprocess.SubprocessError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
