@@ -2,13 +2,14 @@
 
 .subckt int2 INP INN VREFP VREFN VCM P1 P1D P2 P2D SDP SDN IB OUTP OUTN VDD VSS
 
-xcsp tsp bsp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcsn tsn bsn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* c0 (capm) on the bottom plate and the virtual ground, c1 (metal3) on the driven side
+xcsp bsp tsp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcsn bsn tsn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
-xcip1 OUTP vgp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcip2 OUTP vgp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcin1 OUTN vgn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcin2 OUTN vgn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcip1 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcip2 vgp OUTP sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcin1 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcin2 vgn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * bottom plates
 xsbvp bsp VCM P1 VDD VSS sw
@@ -27,15 +28,5 @@ xstnn tsn VREFP SDN VDD VSS sw
 * the inputs settle at 1.8 V - VDD/2, because Cs moves from the first integrator's
 * output common mode to the reference common mode
 xota vgn vgp OUTP OUTN VCM IB P1 P2 VDD VSS ota2
-
-* estimated wiring and bottom-plate load
-cwbsp bsp VSS 10f
-cwbsn bsn VSS 10f
-cwgp vgp VSS 15f
-cwgn vgn VSS 15f
-cwtsp tsp VSS 5f
-cwtsn tsn VSS 5f
-cwop OUTP VSS 20f
-cwon OUTN VSS 20f
 
 .ends int2

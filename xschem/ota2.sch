@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l15 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l16 sim_pininfo=none lab=VSS}
 T {w/l 4/8: 1 ua tail, a quarter of ota1} 60 290 0 0 0.2 0.2 {}
 T {input pair and mirrors} 660 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPDP W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPDP W=2.5 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 720 -370 0 0 {name=l17 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 680 -400 0 0 {name=l18 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 720 -430 0 0 {name=l19 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 720 -400 0 0 {name=l20 sim_pininfo=none lab=VDD}
-T {w/l 2.5/2: half of ota1 for the same mirror pole} 760 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPOP W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {w/l 2.5/2: half of ota1 for the same mirror pole, two fingers to interleave} 760 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPOP W=2.5 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 680 -200 0 0 {name=l22 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 720 -230 0 0 {name=l23 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 720 -200 0 0 {name=l24 sim_pininfo=none lab=VDD}
 T {w/l 2.5/2: 1:1 with the diode} 760 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MNIP W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MNIP W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l25 sim_pininfo=none lab=mirp}
 C {lab_pin.sym} 680 100 0 0 {name=l26 sim_pininfo=none lab=INP}
 C {lab_pin.sym} 720 130 0 0 {name=l27 sim_pininfo=none lab=tail}
 C {lab_pin.sym} 720 100 0 0 {name=l28 sim_pininfo=none lab=VSS}
-T {w/l 8/1: lower gm/id keeps the light p1 loop stable} 760 90 0 0 0.2 0.2 {}
+T {w/l 8/1: lower gm/id keeps the light p1 loop stable, two fingers for a common-centroid pair} 760 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MNOP W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 680 300 0 0 {name=l30 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 720 330 0 0 {name=l31 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 720 300 0 0 {name=l32 sim_pininfo=none lab=VSS}
 T {w/l 2/8: half of mnb, long for early voltage} 760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPDN W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPDN W=2.5 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1380 -400 0 0 {name=l34 sim_pininfo=none lab=mirn}
 C {lab_pin.sym} 1420 -430 0 0 {name=l35 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 1420 -400 0 0 {name=l36 sim_pininfo=none lab=VDD}
 T {as MPDP} 1460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPON W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPON W=2.5 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1380 -200 0 0 {name=l38 sim_pininfo=none lab=mirn}
 C {lab_pin.sym} 1420 -230 0 0 {name=l39 sim_pininfo=none lab=VDD}
 C {lab_pin.sym} 1420 -200 0 0 {name=l40 sim_pininfo=none lab=VDD}
 T {as MPOP} 1460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNIN W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNIN W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
