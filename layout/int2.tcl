@@ -16,12 +16,14 @@ set xmax [expr {5 * $dx}]
 set ybot -5.79
 set ytop [expr {3 * $dy + 5.79}]
 
-# buses next to the array: top plates above, outputs and bottom plates below
+# buses next to the array: top plates above, outputs and bottom plates below, with
+# VSS lines between the two outputs and between the two virtual grounds
 set bus(tsp) [expr {$ytop + 2.0}]
 set bus(tsn) [expr {$ytop + 3.0}]
 set y [expr {$ybot - 2.0}]
-foreach net {OUTP OUTN bsp bsn vgp vgn} {
-  set bus($net) $y
+set shields {}
+foreach net {OUTP - OUTN bsp vgp - vgn bsn} {
+  if {$net eq "-"} { lappend shields $y } else { set bus($net) $y }
   set y [expr {$y - 1.0}]
 }
 
@@ -98,7 +100,7 @@ proc putrow {cell y names} {
     lappend out $x
     set x [expr {$x + $step}]
   }
-  set xmin [expr {min($xmin, [lindex $out 0] - 4.0)}]
+  set xmin [expr {min($xmin, [lindex $out 0] - 6.0)}]
   set xmax [expr {max($xmax, $x)}]
   return $out
 }
@@ -130,9 +132,9 @@ foreach x [putrow int2_sw $ya $upper] nets $upper {
 }
 
 # bottom plates: the switch row and the buses that OTA2 shares below it
-set yc [expr {$ybot - 8.5 - $rail(int2_sw,top)}]
+set yc [expr {$bus(bsn) - 1.5 - $rail(int2_sw,top)}]
 set y [expr {$yc + $rail(int2_sw,bottom) - 1.0}]
-foreach net {VDD VCM P1 P2 IB VSS P2D} {
+foreach net {VDD VCM P1 P2 VSS IB P2D} {
   set bus($net.low) $y
   set y [expr {$y - 1.0}]
 }
@@ -145,17 +147,21 @@ foreach x $rowc nets $lower {
   hook int2_sw $x $yc [list A $a B $b EN $en VDD VDD.low VSS VSS.low]
 }
 
-# supply spines on the left, and the dummy ring on VSS
-set k 0
+# supply rails on metal4 along the west edge, tapped by each supply bus, and the dummy
+# ring on VSS
+proc tap {x y} { foreach step {-0.6 0.0 0.6} { via3 [expr {$x + $step}] $y } }
+set railx(VSS) [expr {$xmin + 1.2}]
+set railx(VDD) [expr {$xmin + 3.6}]
 foreach net {VSS VDD} {
-  set x [expr {$xmin + 0.5 + 1.0 * $k}]
-  drop $x $bus($net.low) $bus($net)
-  touch $net $x
-  touch $net.low $x
-  incr k
+  set x $railx($net)
+  r metal4 [expr {$x - 1.0}] [expr {$ylow + 0.5}] [expr {$x + 1.0}] [expr {$bus(SDN) + 0.5}]
+  foreach key [list $net $net.low] {
+    tap $x $bus($key)
+    touch $key [expr {$x - 0.8}]
+  }
 }
-r metal3 [expr {$xmin + 0.3}] -1.0 -6.4 1.0
-via3 [expr {$xmin + 0.5}] 0.0
+r metal3 [expr {$xmin + 0.2}] -1.0 -6.4 1.0
+tap $railx(VSS) 0.0
 
 # OTA2 rows under the low buses, each net that leaves its row on a metal4 spine east
 # of the rows; fingers of a pair alternate, and every row ends in dummies shorted to
@@ -170,7 +176,7 @@ row int2_ota_p [fingers ebmedPQQPNOONd {
   d {pfet_01v8 1.25 2 VDD VDD VDD VDD}
   P {pfet_01v8 1.25 2 mirp mirp VDD VDD} Q {pfet_01v8 1.25 2 OUTP mirp VDD VDD}
   N {pfet_01v8 1.25 2 mirn mirn VDD VDD} O {pfet_01v8 1.25 2 OUTN mirn VDD VDD}
-}] {{vbn mirp OUTP VDD OUTN mirn IB}}
+}] {{vbn mirp OUTP IB OUTN mirn VDD}}
 row int2_ota_in [fingers dABBAd {
   d {nfet_01v8 4 1 VSS VSS VSS VSS} A {nfet_01v8 4 1 mirp INP tail VSS} B {nfet_01v8 4 1 mirn INN tail VSS}
 }] {{mirp tail mirn VSS} {INP VSS INN}}
@@ -179,7 +185,7 @@ row int2_ota_t [fingers dtBd {
 }]
 row int2_ota_c [fingers dpnd {
   d {nfet_01v8 2 8 VSS VSS VSS VSS} p {nfet_01v8 2 8 OUTP cmfb VSS VSS} n {nfet_01v8 2 8 OUTN cmfb VSS VSS}
-}]
+}] {{OUTP VSS OUTN}}
 row int2_ota_sw [list \
   [list nfet_01v8 0.42 0.15 p1b P1 VSS VSS] [list nfet_01v8 0.42 0.15 p2b P2 VSS VSS] \
   [list nfet_01v8 0.42 0.15 refresh_lp P2 VSS VSS] [list nfet_01v8 0.42 0.15 refresh_ln P2 VSS VSS] \
@@ -280,6 +286,13 @@ foreach net [concat $order $last] {
   }
   r metal4 [expr {$xspine - 0.2}] $lo [expr {$xspine + 0.2}] $hi
   set xspine [expr {$xspine + 1.0}]
+}
+
+# shields from the VSS spine to the end of the buses they part
+set east [expr {max([lindex $span(OUTP) 1], [lindex $span(vgp) 1], [lindex $span(vgn) 1])}]
+foreach y $shields {
+  r metal3 [expr {$xmin + 0.2}] [expr {$y - 0.25}] [expr {$east + 0.5}] [expr {$y + 0.25}]
+  tap $railx(VSS) $y
 }
 
 # port labels at the west edge, where every port's bus ends
