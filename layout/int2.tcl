@@ -12,7 +12,6 @@ load int2 -silent
 set dx 14.6
 set dy 14.5
 set xmin -12.0
-set xmax [expr {5 * $dx}]
 set ybot -5.79
 set ytop [expr {3 * $dy + 5.79}]
 
@@ -90,7 +89,7 @@ for {set j 0} {$j < 4} {incr j} {
 
 # a switch row centred on the array, with a metal4 drop from each terminal rail to its bus
 proc putrow {cell y names} {
-  global rail dx xmin xmax
+  global rail dx xmin
   set step [expr {$rail($cell,width) + 0.8}]
   set x [expr {2.0 * $dx - 0.5 * $step * [llength $names] + 0.5}]
   set out {}
@@ -101,7 +100,6 @@ proc putrow {cell y names} {
     set x [expr {$x + $step}]
   }
   set xmin [expr {min($xmin, [lindex $out 0] - 6.0)}]
-  set xmax [expr {max($xmax, $x)}]
   return $out
 }
 proc hook {cell x0 y0 pins} {
