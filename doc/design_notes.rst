@@ -228,16 +228,15 @@ int2's switch drops on the plate via stacks
    drops.
 
 int2's outputs and virtual grounds coupled through their buses
-   The first extraction gave 22.9 fF from OUTP to OUTN and 15.0 fF from vgp to vgn, most
-   of it between buses 0.5 µm apart. int2 settled in 0.85 µs at tt_1v80_27 and 1.03 µs at
-   ss_1v62_m20, against 0.61 and 0.75 µs on the schematic. Once the buses were parted,
-   IB still coupled 2.45 fF to vgp and none to vgn, because OTA2's IB rail lay beside
-   the input pair's INN rail. A VSS line now
-   parts each pair of buses, VSS lies between the output rails of the CMFB sinks and
-   between the P2 and IB buses, and the IB rail sits between the output rails of the
-   mirror row. The couplings read 9.4, 9.6 and 0 fF, and int2 settles in 0.80 and
-   0.99 µs. The rest of the slowdown is the extracted load on the outputs, which OTA2's
-   1 µA tail slews.
+   The first extraction gave 22.9 fF from OUTP to OUTN and 15.0 fF from vgp to vgn, most of
+   it between buses 0.5 µm apart. int2 settled in 0.85 µs at tt_1v80_27 and 1.03 µs at
+   ss_1v62_m20, against 0.61 and 0.75 µs on the schematic. Once the buses were parted, IB
+   still coupled 2.45 fF to vgp and none to vgn, because OTA2's IB rail lay beside the
+   input pair's INN rail. A VSS line now parts each pair of buses, VSS lies between the
+   output rails of the CMFB sinks and between the P2 and IB buses, and the IB rail sits
+   between the output rails of the mirror row. The couplings read 9.4, 9.6 and 0 fF, and
+   int2 settles in 0.80 and 0.99 µs. The rest of the slowdown is the extracted load on the
+   outputs, which OTA2's 1 µA tail slews.
 
 Crossings
 ---------
