@@ -12,9 +12,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # cores for each configuration in make test: the whole-modulator rows take the most
 cores = $(if $(filter revsd,$(1)),6,2)
 
-# drawn blocks; int1.tcl also writes the switch cells sw and sw4
-BLOCKS := int1 int2
-GDS := $(BLOCKS:%=build/layout/%.gds)
+# drawn blocks; int1.tcl also writes the switch cells sw and sw4, and the top level reads
+# every block's GDS
+BLOCKS := int1 int2 comp clkgen ctrl bias
+GDS := $(BLOCKS:%=build/layout/%.gds) build/layout/revsd.gds
 
 .PHONY: all venv netlist gds typ corners crossings layout model window testmode schematic selftest test clean
 
@@ -70,6 +71,8 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/revsd.gds: $(BLOCKS:%=build/layout/%.gds)
 
 layout: netlist gds venv
 	signoff run signoff/int1.toml

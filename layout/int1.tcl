@@ -323,14 +323,17 @@ foreach net [concat $order $last] {
   set xspine [expr {$xspine + 1.0}]
 }
 
-# port labels at the left end of each bus
+# ports run on to the west edge, where the top level meets them
 foreach net {P1D.low P2D.low IB.low} { touch $net $xmin }
 foreach key [array names bus] {
   lassign $span($key) lo hi
   set y $bus($key)
-  r metal3 [expr {$lo - 0.5}] [expr {$y - 0.25}] [expr {$hi + 0.5}] [expr {$y + 0.25}]
   set net [lindex [split $key .] 0]
-  if {[string match ts* $net] || ([info exists bus($net.low)] && $key eq $net)} { continue }
+  set port [expr {![string match ts* $net] && !([info exists bus($net.low)] && $key eq $net)}]
+  set internal [expr {$net in {bsp bsn vgp vgn}}]
+  if {$port && !$internal} { set lo [expr {$xmin + 0.5}] }
+  r metal3 [expr {$lo - 0.5}] [expr {$y - 0.25}] [expr {$hi + 0.5}] [expr {$y + 0.25}]
+  if {!$port} { continue }
   box values [u [expr {$lo - 0.3}]] [u [expr {$y - 0.2}]] [u [expr {$lo - 0.3}]] [u [expr {$y + 0.2}]]
   label $net c metal3
 }

@@ -17,10 +17,4 @@ xint2 x1p x1n VREFP VREFN VCM P1 P1D P2 P2D SDP SDN ib2 x2p x2n VDD VSS int2
 * evaluates in P1 while int2 holds, the latch keeps the bit through P2D
 xcomp x2p x2n P1 DOUT QB VDD VSS comp
 
-* estimated wiring between blocks
-cwx1p x1p VSS 20f
-cwx1n x1n VSS 20f
-cwx2p x2p VSS 10f
-cwx2n x2n VSS 10f
-
 .ends revsd
