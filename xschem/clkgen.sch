@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=CLK}
-C {opin.sym} -300 40 0 0 {name=p2 lab=P1}
-C {opin.sym} -300 80 0 0 {name=p3 lab=P1D}
-C {opin.sym} -300 120 0 0 {name=p4 lab=P2}
-C {opin.sym} -300 160 0 0 {name=p5 lab=P2D}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -300 40 0 0 {name=p8 lab=PD}
+C {opin.sym} -300 80 0 0 {name=p2 lab=P1}
+C {opin.sym} -300 120 0 0 {name=p3 lab=P1D}
+C {opin.sym} -300 160 0 0 {name=p4 lab=P2}
+C {opin.sym} -300 200 0 0 {name=p5 lab=P2D}
+C {iopin.sym} -300 240 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 280 0 0 {name=p7 lab=VSS}
 T {clock input} -40 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPIN W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,7 +30,7 @@ C {lab_pin.sym} 440 370 2 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 440 430 2 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 400 400 0 0 {name=l7 lab=CLK}
 C {lab_pin.sym} 440 400 2 0 {name=l8 lab=VSS}
-T {minimum, drives one nor input} 510 390 0 0 0.2 0.2 {}
+T {minimum, clocks the pd flop} 510 390 0 0 0.2 0.2 {}
 T {phase 1: gate and gap delay} -40 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPG1A W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,7 +38,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 2 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 830 2 0 {name=l10 lab=g1_s}
-C {lab_pin.sym} -20 800 0 0 {name=l11 lab=clkb}
+C {lab_pin.sym} -20 800 0 0 {name=l11 lab=clock1_b}
 C {lab_pin.sym} 20 800 2 0 {name=l12 lab=VDD}
 T {series pmos twice as wide} 90 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPG1B W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -55,7 +56,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 770 2 0 {name=l17 lab=g1}
 C {lab_pin.sym} 860 830 2 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 820 800 0 0 {name=l19 lab=clkb}
+C {lab_pin.sym} 820 800 0 0 {name=l19 lab=clock1_b}
 C {lab_pin.sym} 860 800 2 0 {name=l20 lab=VSS}
 T {minimum} 930 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MNG1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -237,7 +238,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 3570 2 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 20 3630 2 0 {name=l98 lab=g2_s}
-C {lab_pin.sym} -20 3600 0 0 {name=l99 lab=CLK}
+C {lab_pin.sym} -20 3600 0 0 {name=l99 lab=clock2}
 C {lab_pin.sym} 20 3600 2 0 {name=l100 lab=VDD}
 T {series pmos twice as wide} 90 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3600 0 0 {name=MPG2B W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -255,7 +256,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 3570 2 0 {name=l105 lab=g2}
 C {lab_pin.sym} 860 3630 2 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 820 3600 0 0 {name=l107 lab=CLK}
+C {lab_pin.sym} 820 3600 0 0 {name=l107 lab=clock2}
 C {lab_pin.sym} 860 3600 2 0 {name=l108 lab=VSS}
 T {minimum} 930 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3600 0 0 {name=MNG2B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -430,3 +431,203 @@ C {lab_pin.sym} 20 6030 2 0 {name=l182 lab=VSS}
 C {lab_pin.sym} -20 6000 0 0 {name=l183 lab=bd2}
 C {lab_pin.sym} 20 6000 2 0 {name=l184 lab=VSS}
 T {drives the gating logic} 90 5990 0 0 0.2 0.2 {}
+T {power-down flop, taken on clk rising} -40 6280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6400 0 0 {name=MNMI W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 6370 2 0 {name=l185 lab=master}
+C {lab_pin.sym} 20 6430 2 0 {name=l186 lab=PD}
+C {lab_pin.sym} -20 6400 0 0 {name=l187 lab=clkb}
+C {lab_pin.sym} 20 6400 2 0 {name=l188 lab=VSS}
+T {open while clk is low; l 0.5 against leakage} 90 6390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 6400 0 0 {name=MPMI W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 6370 2 0 {name=l189 lab=PD}
+C {lab_pin.sym} 440 6430 2 0 {name=l190 lab=master}
+C {lab_pin.sym} 400 6400 0 0 {name=l191 lab=CLK}
+C {lab_pin.sym} 440 6400 2 0 {name=l192 lab=VDD}
+T {as the nmos} 510 6390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 6400 0 0 {name=MPMA W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 6370 2 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 860 6430 2 0 {name=l194 lab=master_b}
+C {lab_pin.sym} 820 6400 0 0 {name=l195 lab=master}
+C {lab_pin.sym} 860 6400 2 0 {name=l196 lab=VDD}
+T {twice the nmos width} 930 6390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 6400 0 0 {name=MNMA W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 6370 2 0 {name=l197 lab=master_b}
+C {lab_pin.sym} 1280 6430 2 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 1240 6400 0 0 {name=l199 lab=master}
+C {lab_pin.sym} 1280 6400 2 0 {name=l200 lab=VSS}
+T {l 0.5 against leakage} 1350 6390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6800 0 0 {name=MPMK W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 6770 2 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 20 6830 2 0 {name=l202 lab=master_fb}
+C {lab_pin.sym} -20 6800 0 0 {name=l203 lab=master_b}
+C {lab_pin.sym} 20 6800 2 0 {name=l204 lab=VDD}
+T {keeper} 90 6790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 6800 0 0 {name=MNMK W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 6770 2 0 {name=l205 lab=master_fb}
+C {lab_pin.sym} 440 6830 2 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 400 6800 0 0 {name=l207 lab=master_b}
+C {lab_pin.sym} 440 6800 2 0 {name=l208 lab=VSS}
+T {keeper} 510 6790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 6800 0 0 {name=MNMF W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 6770 2 0 {name=l209 lab=master}
+C {lab_pin.sym} 860 6830 2 0 {name=l210 lab=master_fb}
+C {lab_pin.sym} 820 6800 0 0 {name=l211 lab=CLK}
+C {lab_pin.sym} 860 6800 2 0 {name=l212 lab=VSS}
+T {closes the master while clk is high} 930 6790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 6800 0 0 {name=MPMF W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 6770 2 0 {name=l213 lab=master_fb}
+C {lab_pin.sym} 1280 6830 2 0 {name=l214 lab=master}
+C {lab_pin.sym} 1240 6800 0 0 {name=l215 lab=clkb}
+C {lab_pin.sym} 1280 6800 2 0 {name=l216 lab=VDD}
+T {as the nmos} 1350 6790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 7200 0 0 {name=MNSI W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 7170 2 0 {name=l217 lab=slave}
+C {lab_pin.sym} 20 7230 2 0 {name=l218 lab=master_b}
+C {lab_pin.sym} -20 7200 0 0 {name=l219 lab=CLK}
+C {lab_pin.sym} 20 7200 2 0 {name=l220 lab=VSS}
+T {open while clk is high} 90 7190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 7200 0 0 {name=MPSI W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 7170 2 0 {name=l221 lab=master_b}
+C {lab_pin.sym} 440 7230 2 0 {name=l222 lab=slave}
+C {lab_pin.sym} 400 7200 0 0 {name=l223 lab=clkb}
+C {lab_pin.sym} 440 7200 2 0 {name=l224 lab=VDD}
+T {as the nmos} 510 7190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 7200 0 0 {name=MPSA W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 7170 2 0 {name=l225 lab=VDD}
+C {lab_pin.sym} 860 7230 2 0 {name=l226 lab=pd_sync}
+C {lab_pin.sym} 820 7200 0 0 {name=l227 lab=slave}
+C {lab_pin.sym} 860 7200 2 0 {name=l228 lab=VDD}
+T {twice the nmos width} 930 7190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 7200 0 0 {name=MNSA W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 7170 2 0 {name=l229 lab=pd_sync}
+C {lab_pin.sym} 1280 7230 2 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 1240 7200 0 0 {name=l231 lab=slave}
+C {lab_pin.sym} 1280 7200 2 0 {name=l232 lab=VSS}
+T {l 0.5 against leakage} 1350 7190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7600 0 0 {name=MPSK W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 7570 2 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 20 7630 2 0 {name=l234 lab=slave_fb}
+C {lab_pin.sym} -20 7600 0 0 {name=l235 lab=pd_sync}
+C {lab_pin.sym} 20 7600 2 0 {name=l236 lab=VDD}
+T {keeper} 90 7590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 7600 0 0 {name=MNSK W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 7570 2 0 {name=l237 lab=slave_fb}
+C {lab_pin.sym} 440 7630 2 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 400 7600 0 0 {name=l239 lab=pd_sync}
+C {lab_pin.sym} 440 7600 2 0 {name=l240 lab=VSS}
+T {keeper} 510 7590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 7600 0 0 {name=MNSF W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 7570 2 0 {name=l241 lab=slave}
+C {lab_pin.sym} 860 7630 2 0 {name=l242 lab=slave_fb}
+C {lab_pin.sym} 820 7600 0 0 {name=l243 lab=clkb}
+C {lab_pin.sym} 860 7600 2 0 {name=l244 lab=VSS}
+T {closes the slave while clk is low} 930 7590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 7600 0 0 {name=MPSF W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 7570 2 0 {name=l245 lab=slave_fb}
+C {lab_pin.sym} 1280 7630 2 0 {name=l246 lab=slave}
+C {lab_pin.sym} 1240 7600 0 0 {name=l247 lab=CLK}
+C {lab_pin.sym} 1280 7600 2 0 {name=l248 lab=VDD}
+T {as the nmos} 1350 7590 0 0 0.2 0.2 {}
+T {power-down gating, clk or pd_sync to the phases} -40 8160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 8280 0 0 {name=MPK1A W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 8250 2 0 {name=l249 lab=VDD}
+C {lab_pin.sym} 20 8310 2 0 {name=l250 lab=clock1_s}
+C {lab_pin.sym} -20 8280 0 0 {name=l251 lab=CLK}
+C {lab_pin.sym} 20 8280 2 0 {name=l252 lab=VDD}
+T {series pmos twice as wide} 90 8270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 8280 0 0 {name=MPK1B W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 8250 2 0 {name=l253 lab=clock1_s}
+C {lab_pin.sym} 440 8310 2 0 {name=l254 lab=clock1_b}
+C {lab_pin.sym} 400 8280 0 0 {name=l255 lab=pd_sync}
+C {lab_pin.sym} 440 8280 2 0 {name=l256 lab=VDD}
+T {as the other series pmos} 510 8270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 8280 0 0 {name=MNK1A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 8250 2 0 {name=l257 lab=clock1_b}
+C {lab_pin.sym} 860 8310 2 0 {name=l258 lab=VSS}
+C {lab_pin.sym} 820 8280 0 0 {name=l259 lab=CLK}
+C {lab_pin.sym} 860 8280 2 0 {name=l260 lab=VSS}
+T {minimum, as the inverter it replaced} 930 8270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 8280 0 0 {name=MNK1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 8250 2 0 {name=l261 lab=clock1_b}
+C {lab_pin.sym} 1280 8310 2 0 {name=l262 lab=VSS}
+C {lab_pin.sym} 1240 8280 0 0 {name=l263 lab=pd_sync}
+C {lab_pin.sym} 1280 8280 2 0 {name=l264 lab=VSS}
+T {minimum} 1350 8270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 8680 0 0 {name=MPK2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 8650 2 0 {name=l265 lab=VDD}
+C {lab_pin.sym} 20 8710 2 0 {name=l266 lab=clock2}
+C {lab_pin.sym} -20 8680 0 0 {name=l267 lab=clock1_b}
+C {lab_pin.sym} 20 8680 2 0 {name=l268 lab=VDD}
+T {twice the nmos width for equal edges} 90 8670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 8680 0 0 {name=MNK2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 8650 2 0 {name=l269 lab=clock2}
+C {lab_pin.sym} 440 8710 2 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 400 8680 0 0 {name=l271 lab=clock1_b}
+C {lab_pin.sym} 440 8680 2 0 {name=l272 lab=VSS}
+T {minimum, drives one nor input} 510 8670 0 0 0.2 0.2 {}
