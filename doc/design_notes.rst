@@ -217,6 +217,17 @@ Finger width moved the simulation
    tail drawn as two fingers of 4 settled in 1.60 µs at ss_1v62_m20 and 85 °C against
    1.31 µs for the schematic. Every finger is now drawn at the schematic's W/nf.
 
+Clock generator rails slowed the phases
+   clkgen was first drawn with ``row``, where every net's rail runs to the row's end.
+   Magic extracted 657 fF of wiring, 25 to 40 fF on each inner node of the delay chains,
+   and the non-overlap grew from 13.3 ns on the schematic to 22.0 ns at tt_1v80_27. P2D
+   stayed high for 1.900 µs at ss_1v62_m20, on the 1.90 µs limit, and the supply current
+   at typical rose from 0.61 to 1.13 µA. ``tightrow`` in ``layout/lib.tcl`` ends a rail
+   that stays in its row at its last tap, lets rails that do not overlap share a track,
+   and the devices are placed in signal order. The wiring fell to 429 fF, the non-overlap
+   to 14.6 ns and the current to 0.77 µA at typical, and P2D stays high for at least
+   1.924 µs.
+
 Magic exits 0 after a script error
    The Makefile deletes the GDS before the script runs and fails unless it comes back.
 

@@ -167,3 +167,134 @@ proc pin {net x y} {
   label $net c metal3
 }
 
+
+# as row, with rails only as long as they need to be: a net that stays in the row
+# spans its own taps and joins its two sides in a column after its last device,
+# rails that don't overlap share a track, and the nets in keep run to the row's end
+# for the level above
+proc tightrow {name devices keep} {
+  global rail half
+  set cells {}
+  foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
+  load $name -silent
+
+  # last device on each net
+  set i 0
+  foreach d $devices {
+    lassign $d model w l left gate right body
+    foreach net [list $left $gate $right $body] { set final($net) $i }
+    incr i
+  }
+  set height 0
+  foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
+
+  # places and taps
+  set x 0.0
+  set last ""
+  set i 0
+  set places {}
+  set joins {}
+  foreach d $devices cell $cells {
+    lassign $d model w l left gate right body
+    set type [string index $model 0]
+    lassign $half($cell) hx hy
+    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
+    set xc [expr {$x + $hx}]
+    lappend places $xc
+    set sd [expr {$l / 2.0 + 0.145}]
+    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
+      lappend from($net,b) $xt
+    }
+    lappend from($gate,t) $xc
+    set x [expr {$xc + $hx}]
+    set last $type
+    foreach net [lsort -unique [list $left $gate $right $body]] {
+      if {$final($net) == $i && $net ni $keep && [info exists from($net,b)] && [info exists from($net,t)]} {
+        set x [expr {$x + 0.6}]
+        lappend joins [list $net $x]
+        lappend from($net,b) $x
+        lappend from($net,t) $x
+        set x [expr {$x + 0.2}]
+      }
+    }
+    incr i
+  }
+  set x [expr {$x + 0.8}]
+  foreach net $keep {
+    if {[info exists from($net,b)] && [info exists from($net,t)]} {
+      lappend joins [list $net $x]
+      lappend from($net,b) $x
+      lappend from($net,t) $x
+      set x [expr {$x + 0.7}]
+    }
+  }
+  set width [expr {$x + 0.3}]
+
+  # tracks, kept nets first, then the rest from the left
+  foreach side {b t} {
+    set spans {}
+    foreach key [array names from *,$side] {
+      set net [lindex [split $key ,] 0]
+      set lo [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}]
+      set hi [expr {$net in $keep ? $width : [tcl::mathfunc::max {*}$from($key)] + 0.3}]
+      lappend spans [list $net $lo $hi [expr {$net in $keep ? 0 : 1}]]
+    }
+    set ends {}
+    foreach s [lsort -real -index 1 [lsort -integer -index 3 $spans]] {
+      lassign $s net lo hi
+      set k 0
+      while {$k < [llength $ends] && [lindex $ends $k] > $lo - 0.3} { incr k }
+      if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
+      set track($net,$side) $k
+      set extent($net,$side) [list $lo $hi]
+    }
+    set count($side) [llength $ends]
+  }
+  foreach key [array names track *,b] { set y($key) [expr {-1.4 - 0.8 * $track($key)}] }
+  foreach key [array names track *,t] { set y($key) [expr {$height + 1.6 + 0.8 * $track($key)}] }
+
+  # devices, each terminal dropped onto its rail
+  set wells {}
+  foreach d $devices cell $cells xc $places {
+    lassign $d model w l left gate right body
+    lassign $half($cell) hx hy
+    set yc [expr {$w / 2.0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $xc] [u $yc]
+    if {[string index $model 0] eq "p"} { lappend wells [list [expr {$xc - $hx - 0.3}] [expr {$yc - $hy - 0.3}] [expr {$xc + $hx + 0.3}] [expr {$yc + $hy + 0.3}]] }
+    set sd [expr {$l / 2.0 + 0.145}]
+    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
+      via1 $xt 0.16
+      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$y($net,b) - 0.2}]
+      via2 $xt $y($net,b)
+    }
+    r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
+    r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
+    via1 $xc [expr {$w + 0.33}]
+    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$y($gate,t) + 0.2}]
+    via2 $xc $y($gate,t)
+  }
+  foreach b $wells { r nwell {*}$b }
+  for {set i 1} {$i < [llength $wells]} {incr i} {
+    lassign [lindex $wells [expr {$i - 1}]] ax1 ay1 ax2 ay2
+    lassign [lindex $wells $i] bx1 by1 bx2 by2
+    if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
+  }
+  foreach j $joins {
+    lassign $j net xj
+    via2 $xj $y($net,b)
+    via2 $xj $y($net,t)
+    r metal2 [expr {$xj - 0.14}] $y($net,b) [expr {$xj + 0.14}] $y($net,t)
+  }
+  foreach key [array names extent] {
+    lassign $extent($key) lo hi
+    r metal3 $lo [expr {$y($key) - 0.2}] $hi [expr {$y($key) + 0.2}]
+  }
+
+  foreach net $keep {
+    if {[info exists y($net,b)]} { set rail($name,$net) $y($net,b) } elseif {[info exists y($net,t)]} { set rail($name,$net) $y($net,t) }
+  }
+  set rail($name,width) [expr {$width + 0.5}]
+  set rail($name,top) [expr {$height + 1.2 + 0.8 * $count(t)}]
+  set rail($name,bottom) [expr {-1.0 - 0.8 * $count(b)}]
+}
