@@ -1,0 +1,93 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl.tcl
+drc off
+snap internal
+file mkdir build/layout
+
+source layout/lib.tcl
+
+# a nand of the phase and one condition, then the driver of the enable
+proc gate {phase condition out} {
+  set b [string tolower $out]_b
+  set m [string tolower $out]_m
+  return [list \
+    [list pfet_01v8 0.84 0.15 VDD $phase $b VDD] \
+    [list pfet_01v8 0.84 0.15 VDD $condition $b VDD] \
+    [list nfet_01v8 0.84 0.15 $b $phase $m VSS] \
+    [list nfet_01v8 0.84 0.15 $m $condition VSS VSS] \
+    [list nfet_01v8 1 0.15 VSS $b $out VSS] \
+    [list pfet_01v8 2 0.15 VDD $b $out VDD]]
+}
+
+# test decode and the sampling-phase enables
+tightrow ctrl_decode [concat {
+  {pfet_01v8 0.84 0.15 VDD TEST1 test1_b VDD}
+  {nfet_01v8 0.42 0.15 VSS TEST1 test1_b VSS}
+  {nfet_01v8 0.42 0.15 VSS TEST1 normal VSS}
+  {nfet_01v8 0.42 0.15 VSS TEST0 normal VSS}
+  {pfet_01v8 0.84 0.15 VDD TEST1 normal_s VDD}
+  {pfet_01v8 0.84 0.15 normal_s TEST0 normal VDD}
+  {pfet_01v8 0.84 0.15 VDD normal test VDD}
+  {nfet_01v8 0.42 0.15 VSS normal test VSS}
+  {nfet_01v8 0.42 0.15 VSS test1_b refmode VSS}
+  {nfet_01v8 0.42 0.15 VSS TEST0 refmode VSS}
+  {pfet_01v8 0.84 0.15 VDD test1_b refmode_s VDD}
+  {pfet_01v8 0.84 0.15 refmode_s TEST0 refmode VDD}
+} [gate P1D normal SIN] [gate P1D test SCM] [gate P1D refmode SREF]] {VSS VDD TEST1 TEST0 P1D SIN SCM SREF}
+
+# SCM4 and the integrating-phase enables
+tightrow ctrl_enable [concat [gate P1D TEST0 SCM4] [gate P2D Q SDP] [gate P2D QB SDN]] \
+  {VSS VDD TEST0 P1D P2D Q QB SCM4 SDP SDN}
+
+# rows stacked, each net that leaves its row tapped at the row's end
+load ctrl -silent
+set y 0.0
+foreach name {ctrl_decode ctrl_enable} {
+  set y [expr {$y - $rail($name,top)}]
+  box values 0 0 0 0
+  getcell $name child 0 0 parent 0 [u $y]
+  foreach key [array names rail $name,*] {
+    set net [lindex [split $key ,] 1]
+    if {$net in {width top bottom}} { continue }
+    lappend taps($net) [list [expr {$rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
+  }
+  set y [expr {$y + $rail($name,bottom) - 1.0}]
+}
+set ytop 1.5
+set ybot [expr {$y - 0.5}]
+set xright 0.0
+foreach name {ctrl_decode ctrl_enable} { set xright [expr {max($xright, $rail($name,width))}] }
+
+# spines east of the rows for the nets that both rows share
+set xspine [expr {$xright + 1.0}]
+foreach net {VDD VSS TEST0 P1D} {
+  set lo 1e9
+  set hi -1e9
+  foreach t $taps($net) {
+    lassign $t x yt
+    r metal3 [expr {$x - 0.3}] [expr {$yt - 0.2}] [expr {$xspine + 0.2}] [expr {$yt + 0.2}]
+    via3 $xspine $yt
+    set lo [expr {min($lo, $yt)}]
+    set hi [expr {max($hi, $yt)}]
+  }
+  if {$net eq "VDD"} { set hi [expr {$ytop + 1.0}]; via3 $xspine $hi }
+  if {$net eq "VSS"} { set lo [expr {$ybot - 1.0}]; via3 $xspine $lo }
+  r metal4 [expr {$xspine - 0.2}] $lo [expr {$xspine + 0.2}] $hi
+  set xspine [expr {$xspine + 1.0}]
+}
+set xedge [expr {$xspine + 0.5}]
+
+# ports at the east edge, on each one's lowest tap; supplies on wide rails
+foreach net {P1D P2D Q QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN} {
+  lassign [lindex [lsort -real -index 1 $taps($net)] 0] x yt
+  r metal3 [expr {$x - 0.3}] [expr {$yt - 0.2}] $xedge [expr {$yt + 0.2}]
+  pin $net [expr {$xedge - 0.3}] $yt
+}
+r metal3 -1.0 $ytop $xedge [expr {$ytop + 2.0}]
+r metal3 -1.0 [expr {$ybot - 2.0}] $xedge $ybot
+pin VDD [expr {$xedge - 0.3}] [expr {$ytop + 1.0}]
+pin VSS [expr {$xedge - 0.3}] [expr {$ybot - 1.0}]
+
+select top cell
+puts "ctrl size: [box size]"
+gds write build/layout/ctrl.gds
+quit -noprompt
