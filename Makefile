@@ -16,7 +16,7 @@ cores = $(if $(filter revsd,$(1)),6,2)
 BLOCKS := int1 clkgen ctrl
 GDS := $(BLOCKS:%=build/layout/%.gds)
 
-.PHONY: all venv netlist gds typ corners crossings layout model window testmode selftest test clean
+.PHONY: all venv netlist gds typ corners crossings layout model window testmode selftest powerdown test clean
 
 all: netlist gds
 
@@ -49,6 +49,10 @@ crossings: netlist gds venv
 
 testmode: netlist gds venv
 	signoff sim signoff/revsd.toml shorted testmode -j $(or $(JOBS),6)
+
+# clkgen taken in and out of power-down at several phases of CLK, outside CI
+powerdown: netlist gds venv
+	signoff sim benches/powerdown.toml powerdown $(if $(JOBS),-j $(JOBS))
 
 build/selftest/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_window.svh benches/selftest_cosim.sv
 	@mkdir -p build/selftest
