@@ -52,7 +52,7 @@ testmode: netlist gds venv
 
 # clkgen taken in and out of power-down at several phases of CLK, outside CI
 powerdown: netlist gds venv
-	signoff sim benches/powerdown.toml powerdown $(if $(JOBS),-j $(JOBS))
+	signoff sim benches/powerdown.toml powerdown pdstart $(if $(JOBS),-j $(JOBS))
 
 build/selftest/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_window.svh benches/selftest_cosim.sv
 	@mkdir -p build/selftest
