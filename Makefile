@@ -50,7 +50,8 @@ crossings: netlist gds venv
 testmode: netlist gds venv
 	signoff sim signoff/revsd.toml shorted testmode -j $(or $(JOBS),6)
 
-# clkgen taken in and out of power-down at several phases of CLK, outside CI
+# clkgen taken in and out of power-down at several phases of CLK, and started from a
+# supply ramp with PD held, outside CI
 powerdown: netlist gds venv
 	signoff sim benches/powerdown.toml powerdown pdstart $(if $(JOBS),-j $(JOBS))
 
