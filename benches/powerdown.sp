@@ -32,12 +32,21 @@ vptclk ptclk 0 {tclk}
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(p1) v(p1d) v(p2) v(p2d) v(xdut.pd_sync) v(vdd) v(ptclk)
+save v(clk) v(pd) v(p1) v(p1d) v(p2) v(p2d) v(xdut.pd_sync) v(vdd) v(ptclk) i(vdd)
 run
 let vdd = v(vdd)[0]
 let tclk_us = 1e6*v(ptclk)[0]
 echo "vdd = $&vdd"
 echo "tclk_us = $&tclk_us"
+
+* supply current in power-down with clk running, over the two clocks held from rising edge 6
+let t_from = 6.75*v(ptclk)[0]
+let t_to = 8.25*v(ptclk)[0]
+let i_pd = 1
+meas tran i_pd avg i(vdd) from=$&t_from to=$&t_to
+let i_pd_na = -1e9*i_pd
+echo "i_pd_na = $&i_pd_na"
+
 set wr_singlescale
 wrdata phases.txt v(clk) v(pd) v(p1) v(p1d) v(p2) v(p2d) v(xdut.pd_sync)
 rusage tranpoints accept rejected traniter
