@@ -80,13 +80,11 @@ foreach name {clkgen_pd clkgen_phase1 clkgen_phase2} {
     if {$net in {width top bottom}} { continue }
     lappend taps($net) [list [expr {$rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
   }
-  set bottom($name) [expr {$y + $rail($name,bottom)}]
   set y [expr {$y + $rail($name,bottom) - 1.0}]
 }
 set ytop 1.5
 set ybot [expr {$y - 0.5}]
 
-# wide supply rails above and below the rows
 set xright 0.0
 foreach name {clkgen_pd clkgen_phase1 clkgen_phase2} { set xright [expr {max($xright, $rail($name,width))}] }
 
@@ -95,7 +93,6 @@ foreach name {clkgen_pd clkgen_phase1 clkgen_phase2} { set xright [expr {max($xr
 set xspine [expr {$xright + 1.0}]
 set equal {}
 foreach net {P1D P2D} { foreach t $taps($net) { lappend equal [lindex $t 1] } }
-set ports {CLK PD P1 P1D P2 P2D}
 foreach net {VDD VSS clock1_b clock2 P1D P2D} {
   set lo 1e9
   set hi -1e9
@@ -113,18 +110,19 @@ foreach net {VDD VSS clock1_b clock2 P1D P2D} {
     set hi [tcl::mathfunc::max {*}$equal]
   }
   if {$lo < $hi} { r metal4 [expr {$xspine - 0.2}] $lo [expr {$xspine + 0.2}] $hi }
-  set spine($net) $xspine
   set xspine [expr {$xspine + 1.0}]
 }
 set xedge [expr {$xspine + 0.5}]
 
 # ports at the east edge, on each one's lowest tap
-foreach net $ports {
+foreach net {CLK PD P1 P1D P2 P2D} {
   set t [lindex [lsort -real -index 1 $taps($net)] 0]
   lassign $t x yt
   r metal3 [expr {$x - 0.3}] [expr {$yt - 0.2}] $xedge [expr {$yt + 0.2}]
   pin $net [expr {$xedge - 0.3}] $yt
 }
+
+# wide supply rails above and below the rows
 r metal3 -1.0 $ytop $xedge [expr {$ytop + 2.0}]
 r metal3 -1.0 [expr {$ybot - 2.0}] $xedge $ybot
 pin VDD [expr {$xedge - 0.3}] [expr {$ytop + 1.0}]
