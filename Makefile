@@ -17,7 +17,7 @@ cores = $(if $(filter revsd,$(1)),6,2)
 BLOCKS := int1 int2 comp clkgen ctrl bias
 GDS := $(BLOCKS:%=build/layout/%.gds) build/layout/revsd.gds
 
-.PHONY: all venv netlist gds typ corners crossings layout model window testmode schematic selftest powerdown test clean
+.PHONY: all venv netlist gds typ corners crossings layout model window testmode schematic selftest test clean
 
 all: netlist gds
 
@@ -55,11 +55,6 @@ crossings: netlist gds venv
 
 testmode: netlist gds venv
 	signoff sim signoff/revsd.toml shorted testmode -j $(or $(JOBS),6)
-
-# clkgen taken in and out of power-down at several phases of CLK, and started from a
-# supply ramp with PD held, outside CI
-powerdown: netlist gds venv
-	signoff sim benches/powerdown.toml powerdown pdstart $(if $(JOBS),-j $(JOBS))
 
 build/selftest/selftest_cosim.vvp: rtl/selftest.sv rtl/selftest_window.svh benches/selftest_cosim.sv
 	@mkdir -p build/selftest

@@ -51,7 +51,6 @@ cdout dout 0 50f
 .ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}
 .ic v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm}
 .ic v(xdut.xint2.vgp)={1.8 - vdd/2} v(xdut.xint2.vgn)={1.8 - vdd/2}
-.ic v(xdut.xint2.xota.cmfb)={cmfb_start}
 .ic v(dout)=0 v(xdut.qb)={vdd}
 
 * timing and input for .control, which cannot read parameters

@@ -20,6 +20,14 @@ SEED = 1
 LEVELS_V = (0.58, 0.62)
 
 
+
+def cmfb_node(netlist, cell, instance):
+    """OTA cmfb node of an integrator, as a probe: flattened where the cell is extracted."""
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if body and re.search(r"\bxota_cmfb\b", body.group(0)):
+        return f"{instance}.xota_cmfb"
+    return f"{instance}.xota.cmfb"
+
 class Bench:
     def __init__(self, environment=os.environ):
         try:
@@ -35,7 +43,9 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
         netlist = self.netlist.read_text(errors="replace")
-        self.cmfb1 = "xint1.xota_cmfb" if re.search(r"\bxota_cmfb\b", netlist) else "xint1.xota.cmfb"
+        self.cmfb1 = cmfb_node(netlist, "int1", "xint1")
+        self.cmfb2 = cmfb_node(netlist, "int2", "xint2")
+        self.int2_drawn = re.search(r"^\.subckt\s+int2\b", netlist, re.M | re.I) is not None
         self.figures = {}
 
     def deck(self, name, body, tokens=None, extra=""):
@@ -146,7 +156,8 @@ class Bench:
     # settling of both integrators over one integrating phase
 
     def step(self, cmfb1, cmfb2):
-        tokens = {"cmfb1": self.cmfb1, "cmfb1_level": f"{cmfb1:.6f}", "cmfb2_level": f"{cmfb2:.6f}"}
+        tokens = {"cmfb1": self.cmfb1, "cmfb2": self.cmfb2, "cmfb1_level": f"{cmfb1:.6f}",
+                  "cmfb2_level": f"{cmfb2:.6f}"}
         extra = self.spice_levels()
         log = self.deck("step", (DECKS / "step.sp").read_text(), tokens, extra)
         found = self.values(log, ("t_stop", "t_end"))
@@ -163,9 +174,10 @@ class Bench:
                 settling(time, x2p - x2n, held, start, end, "int2"))
 
     def spice_levels(self):
-        lines = [f".include {ROOT / 'spice' / 'int2.sp'}"]
+        lines = [] if self.int2_drawn else [f".include {ROOT / 'spice' / 'int2.sp'}"]
         revsd = (ROOT / "spice" / "revsd.sp").read_text()
-        lines.append(revsd.replace("v(xint1.xota.cmfb)", f"v({self.cmfb1})"))
+        revsd = revsd.replace("v(xint1.xota.cmfb)", f"v({self.cmfb1})")
+        lines.append(revsd.replace("v(xint2.xota.cmfb)", f"v({self.cmfb2})"))
         return "\n".join(lines)
 
     def cost(self, log, prefix, clocks):

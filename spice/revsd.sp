@@ -13,6 +13,7 @@ xint1 VINP VINN VREFP VREFN VCM P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN ib1 x1p 
 .ic v(xint1.xota.cmfb)={cmfb_start}
 
 xint2 x1p x1n VREFP VREFN VCM P1 P1D P2 P2D SDP SDN ib2 x2p x2n VDD VSS int2
+.ic v(xint2.xota.cmfb)={cmfb_start}
 
 * evaluates in P1 while int2 holds, the latch keeps the bit through P2D
 xcomp x2p x2n P1 DOUT QB VDD VSS comp

@@ -56,3 +56,14 @@ def test_band_noise_of_a_flat_density():
 def test_bench_needs_signoff(monkeypatch):
     with pytest.raises(MeasureError, match="runs under signoff"):
         bench.Bench({})
+
+
+def test_cmfb_probe_follows_each_extracted_integrator():
+    from revsd.bench import cmfb_node
+    extracted = ".subckt int1 a b\nX1 xota_cmfb a b nfet\n.ends\n.subckt int2 a b\nxota a b ota2\n.ends\n"
+    assert cmfb_node(extracted, "int1", "xint1") == "xint1.xota_cmfb"
+    assert cmfb_node(extracted, "int2", "xint2") == "xint2.xota.cmfb"
+    swapped = ".subckt int1 a b\nxota a b ota1\n.ends\n.subckt int2 a b\nX1 xota_cmfb a b nfet\n.ends\n"
+    assert cmfb_node(swapped, "int1", "xint1") == "xint1.xota.cmfb"
+    assert cmfb_node(swapped, "int2", "xint2") == "xint2.xota_cmfb"
+    assert cmfb_node("", "int2", "xint2") == "xint2.xota.cmfb"

@@ -50,7 +50,7 @@ vptstop ptstop 0 {tstop}
 
 .ic v(x1p)={vdd/2} v(x1n)={vdd/2} v(xint1.vgp)={vcm} v(xint1.vgn)={vcm}
 .ic v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.vgp)={1.8 - vdd/2} v(xint2.vgn)={1.8 - vdd/2}
-.ic v(@cmfb1@)={@cmfb1_level@} v(xint2.xota.cmfb)={@cmfb2_level@}
+.ic v(@cmfb1@)={@cmfb1_level@} v(@cmfb2@)={@cmfb2_level@}
 .ic v(dout)=0 v(doutb)={vdd}
 
 .tran 5n {tstop}

@@ -1,3 +1,5 @@
+"""Phases of clkgen around power-down, from the powerdown deck's trace."""
+
 import os
 import re
 import sys
@@ -29,15 +31,20 @@ def pulses(time, wave, level, start):
     return np.array(widths)
 
 
-def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    log = dict(re.findall(r"^(\w+) = (\S+)$", (run_dir / "run.log").read_text(), re.M))
-    if "vdd" not in log or "tclk_us" not in log:
-        print("error: run.log holds no vdd or tclk_us", file=sys.stderr)
+def main(argv=None):
+    run_dir = Path((argv or [None])[0] or os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        log = dict(re.findall(r"^(\w+) = (\S+)$", (run_dir / "run.log").read_text(), re.M))
+        if "vdd" not in log or "tclk_us" not in log:
+            raise ValueError("run.log holds no vdd or tclk_us")
+        vdd = float(log["vdd"])
+        tclk = float(log["tclk_us"]) * 1e-6
+        data = np.loadtxt(run_dir / "phases.txt", ndmin=2)
+        if data.shape[1] != 8 or len(data) < 2:
+            raise ValueError("phases.txt does not hold time and seven waves")
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    vdd = float(log["vdd"])
-    tclk = float(log["tclk_us"]) * 1e-6
-    data = np.loadtxt(run_dir / "phases.txt")
     time = data[:, 0]
     clk, pd, p1, p1d, p2, p2d, sync = data[:, 1:].T
     end = time[-1]
@@ -93,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
