@@ -7,8 +7,9 @@ E {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=IBIAS}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=IB1}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=IB2}
-C {iopin.sym} -600 120 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -600 160 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -600 120 0 0 {name=p6 lab=PD}
+C {iopin.sym} -600 160 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -600 200 0 0 {name=p5 lab=VSS}
 T {vdd is not used inside} -620 -80 0 0 0.25 0.25 {}
 T {bench current diode} -40 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MND1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -75,3 +76,15 @@ C {lab_pin.sym} 580 400 0 0 {name=l26 sim_pininfo=none lab=IBIAS}
 C {lab_pin.sym} 620 430 0 0 {name=l27 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l28 sim_pininfo=none lab=VSS}
 T {one unit: 1 ua to ota2} 660 390 0 0 0.2 0.2 {}
+T {power-down} 1160 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MPD W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 370 0 0 {name=l29 sim_pininfo=none lab=IBIAS}
+C {lab_pin.sym} 1180 400 0 0 {name=l30 sim_pininfo=none lab=PD}
+C {lab_pin.sym} 1220 430 0 0 {name=l31 sim_pininfo=none lab=VSS}
+C {lab_pin.sym} 1220 400 0 0 {name=l32 sim_pininfo=none lab=VSS}
+T {w/l 0.42/1: pulls the mirror gates to vss in power-down, and takes the whole 5 ua at
+under 60 mV should the bench current stay on. Long, so that its off leakage stays in the
+tens of pA, far below 0.1 % of the diode current} 1260 390 0 0 0.2 0.2 {}
