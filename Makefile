@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 cores = $(if $(filter revsd,$(1)),6,2)
 
 # drawn blocks; int1.tcl also writes the switch cells sw and sw4
-BLOCKS := int1 bias
+BLOCKS := int1 bias comp
 GDS := $(BLOCKS:%=build/layout/%.gds)
 
 .PHONY: all venv netlist gds typ corners crossings layout model window testmode selftest test clean

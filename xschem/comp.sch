@@ -114,7 +114,7 @@ C {lab_pin.sym} 860 450 2 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 860 480 2 0 {name=l44 lab=VDD}
 T {minimum: clears pair drain memory} 930 470 0 0 0.2 0.2 {}
 T {buffers} 1220 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MBUFPP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MBUFPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1280 30 2 0 {name=l45 lab=BP}
 C {lab_pin.sym} 1240 0 0 0 {name=l46 lab=LP}
 C {lab_pin.sym} 1280 -30 2 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1280 0 2 0 {name=l48 lab=VDD}
-T {minimum: equal load on both latch nodes} 1350 -10 0 0 0.2 0.2 {}
+T {w 1: drives the set inverter and its drawn wire; same on both latch nodes} 1350 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 160 0 0 {name=MBUFPN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -131,8 +131,8 @@ C {lab_pin.sym} 1280 130 2 0 {name=l49 lab=BP}
 C {lab_pin.sym} 1240 160 0 0 {name=l50 lab=LP}
 C {lab_pin.sym} 1280 190 2 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1280 160 2 0 {name=l52 lab=VSS}
-T {minimum: nand input cap moves with state} 1350 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 320 0 0 {name=MBUFNP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {minimum: only resets bp} 1350 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 320 0 0 {name=MBUFNP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1240 640 0 0 {name=l62 lab=BP}
 C {lab_pin.sym} 1280 610 2 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1280 640 2 0 {name=l64 lab=VDD}
 T {w 0.84: drives a nand input} 1350 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MSETN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MSETN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1280 770 2 0 {name=l65 lab=SB}
 C {lab_pin.sym} 1240 800 0 0 {name=l66 lab=BP}
 C {lab_pin.sym} 1280 830 2 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1280 800 2 0 {name=l68 lab=VSS}
-T {minimum} 1350 790 0 0 0.2 0.2 {}
+T {w 0.84: pulls sb down, the edge that sets q} 1350 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 960 0 0 {name=MRSTP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1240 960 0 0 {name=l70 lab=BN}
 C {lab_pin.sym} 1280 930 2 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 1280 960 2 0 {name=l72 lab=VDD}
 T {matches msetp} 1350 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1120 0 0 {name=MRSTN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1120 0 0 {name=MRSTN W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,16 +261,16 @@ C {lab_pin.sym} 2120 510 2 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 480 2 0 {name=l108 lab=VSS}
 T {same as mresqbNA} 2190 470 0 0 0.2 0.2 {}
 T {latch node load} 2500 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} 2540 30 0 0 {name=l110 lab=VSS}
-T {about 100 ff: steadies the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {6x6: with the drawn wiring about 100 ff a node, which steadies the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 130 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} 2540 190 2 0 {name=l112 lab=VSS}
 T {matches clp} 2630 150 0 0 0.2 0.2 {}
 T {tail and reset never overlap} 2900 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=MCKP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=MCKP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -278,8 +278,8 @@ C {lab_pin.sym} 2920 370 2 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 2920 430 2 0 {name=l202 lab=ck_b}
 C {lab_pin.sym} 2880 400 0 0 {name=l203 lab=CLK}
 C {lab_pin.sym} 2920 400 2 0 {name=l204 lab=VDD}
-T {l 1: about 1 ns of delay} 2990 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCKN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {l 0.5: about 2 ns of delay once drawn, with some 20 ff of wire a node} 2990 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCKN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,8 +287,8 @@ C {lab_pin.sym} 3340 370 2 0 {name=l205 lab=ck_b}
 C {lab_pin.sym} 3340 430 2 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 3300 400 0 0 {name=l207 lab=CLK}
 C {lab_pin.sym} 3340 400 2 0 {name=l208 lab=VSS}
-T {l 1: about 1 ns of delay} 3410 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3740 400 0 0 {name=MCKP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {as mckp1} 3410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 400 0 0 {name=MCKP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 3760 430 2 0 {name=l210 lab=ck_d}
 C {lab_pin.sym} 3720 400 0 0 {name=l211 lab=ck_b}
 C {lab_pin.sym} 3760 400 2 0 {name=l212 lab=VDD}
 T {as mckp1} 3830 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4160 400 0 0 {name=MCKN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4160 400 0 0 {name=MCKN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
