@@ -50,7 +50,7 @@ vpp pp 0 {period}
 * signs +, -, -, +, +, -: from Q low, clocks 1, 2, 4 and 6 flip the latch both ways and
 * clocks 3 and 5 hold it both ways
 .ic v(q)=0 v(qb)={vdd}
-.tran 20n {t0 + 5.6*period}
+.tran 1n {t0 + 5.6*period}
 
 .control
 set num_threads=1

@@ -220,6 +220,29 @@ Finger width moved the simulation
 Magic exits 0 after a script error
    The Makefile deletes the GDS before the script runs and fails unless it comes back.
 
+Comparator offset from drawn capacitance
+   The ±1 mV decision leaves almost no room for unequal wiring on the comparator's
+   inner nodes. On the schematic at tt_1v80_27, 0.5 fF added to DP alone turned every
+   1 mV decision around, and 2 fF added to LP alone made Q low at both signs. The
+   comparator is therefore drawn as one half, placed twice, the second copy mirrored
+   about the centre line. DP and DN then carry the same extracted capacitance, and LP
+   and LN differ by 0.2 fF, left by the crossing of each LP to the other side's latch
+   gates, which breaks the mirror there.
+
+Comparator slowed by its drawn wiring
+   The first extraction decided in 34 ns at tt_1v80_27 and 69 ns at ss_1v62_m20, against
+   16 and 33 ns on the schematic. The delayed clock that holds the tail off until the
+   reset lets go came 4 ns after P1 rather than 1 ns, because each inverter of L = 1 µm
+   drove about 20 fF of rail. The minimum buffers and set inverters drove rails of
+   similar size, and several inverters had their input rail beside their output rail.
+   The LP and LN runs across the block lay side by side and coupled 17 fF. The cross runs
+   now sit in the channel on the centre line, rails are ordered so that no inverter's
+   input runs beside its output, the delay inverters are L = 0.5 µm, the buffer PMOS is
+   1 µm wide and the set NMOS 0.84 µm. The latch capacitors are 5 × 5 µm, which with
+   the drawn wiring loads each latch node with about the 110 fF that 7 × 7 µm gave on
+   the schematic. The drawn comparator decides in 19.6, 39.6 and 15.3 ns at
+   tt_1v80_27, ss_1v62_m20 and ff_1v98_85.
+
 Crossings
 ---------
 

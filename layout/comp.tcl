@@ -76,7 +76,7 @@ proc lastleft {devices} {
 }
 
 # latch node capacitor
-set mimsize 6
+set mimsize 5
 mimcell comp_mim $mimsize $mimsize
 
 # the half: nmos row, pmos row above, spines east of both, capacitor below

@@ -261,11 +261,11 @@ C {lab_pin.sym} 2120 510 2 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 480 2 0 {name=l108 lab=VSS}
 T {same as mresqbNA} 2190 470 0 0 0.2 0.2 {}
 T {latch node load} 2500 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} 2540 30 0 0 {name=l110 lab=VSS}
-T {6x6: with the drawn wiring about 100 ff a node, which steadies the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {5x5: about 110 ff a node with the drawn wiring, the load that 7x7 gave on the schematic, to steady the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 130 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} 2540 190 2 0 {name=l112 lab=VSS}
 T {matches clp} 2630 150 0 0 0.2 0.2 {}
