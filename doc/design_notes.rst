@@ -232,16 +232,18 @@ Comparator offset from drawn capacitance
 Comparator slowed by its drawn wiring
    The first extraction decided in 34 ns at tt_1v80_27 and 69 ns at ss_1v62_m20, against
    16 and 33 ns on the schematic. The delayed clock that holds the tail off until the
-   reset lets go came 4 ns after P1 rather than 1 ns, because each inverter of L = 1 µm
-   drove about 20 fF of rail. The minimum buffers and set inverters drove rails of
-   similar size, and several inverters had their input rail beside their output rail.
-   The LP and LN runs across the block lay side by side and coupled 17 fF. The cross runs
-   now sit in the channel on the centre line, rails are ordered so that no inverter's
-   input runs beside its output, the delay inverters are L = 0.5 µm, the buffer PMOS is
-   1 µm wide and the set NMOS 0.84 µm. The latch capacitors are 5 × 5 µm, which with
-   the drawn wiring loads each latch node with about the 110 fF that 7 × 7 µm gave on
-   the schematic. The drawn comparator decides in 19.6, 39.6 and 15.3 ns at
-   tt_1v80_27, ss_1v62_m20 and ff_1v98_85.
+   reset lets go came 4 ns after P1 rather than 1 ns, because each delay inverter drove
+   about 20 fF of rail. The minimum buffers and set inverters drove rails of similar
+   size, several inverters had their input rail beside their output rail, and the LP
+   and LN runs across the block lay side by side and coupled 17 fF. The cross runs now
+   sit in the channel on the centre line, the rails are ordered so that no inverter's
+   input runs beside its output, the buffer PMOS is 1 µm wide and the set NMOS 0.84 µm.
+   The latch capacitors are 5 × 5 µm, which with the drawn wiring loads each latch node
+   with about the 110 fF that 7 × 7 µm gave on the schematic. The delay inverters keep
+   L = 1 µm, so the drawn tail turns on 2.6 to 5.9 ns after the reset lets go and off
+   2.0 to 4.0 ns before it engages, more than the 1 ns of the schematic. The drawn
+   comparator decides in 21.4, 42.5 and 16.6 ns at tt_1v80_27, ss_1v62_m20 and
+   ff_1v98_85.
 
 Crossings
 ---------

@@ -43,12 +43,12 @@ set clkdevices {
   {pfet_01v8 0.42 0.15 ten_b CLK VDD VDD}
   {pfet_01v8 0.42 0.15 ten_b ck_d VDD VDD}
   {pfet_01v8 0.84 0.15 tail_en ten_b VDD VDD}
-  {pfet_01v8 0.42 0.5 ck_b CLK VDD VDD}
-  {pfet_01v8 0.42 0.5 ck_d ck_b VDD VDD}
+  {pfet_01v8 0.42 1 ck_b CLK VDD VDD}
+  {pfet_01v8 0.42 1 ck_d ck_b VDD VDD}
   {pfet_01v8 0.84 0.15 rst rst_n VDD VDD}
   {nfet_01v8 0.42 0.15 rst rst_n VSS VSS}
-  {nfet_01v8 0.42 0.5 ck_d ck_b VSS VSS}
-  {nfet_01v8 0.42 0.5 ck_b CLK VSS VSS}
+  {nfet_01v8 0.42 1 ck_d ck_b VSS VSS}
+  {nfet_01v8 0.42 1 ck_b CLK VSS VSS}
   {nfet_01v8 0.84 0.15 ten_b CLK tn_m VSS}
   {nfet_01v8 0.84 0.15 tn_m ck_d VSS VSS}
   {nfet_01v8 0.42 0.15 rst_n CLK VSS VSS}

@@ -270,7 +270,7 @@ C {lab_pin.sym} 2540 130 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} 2540 190 2 0 {name=l112 lab=VSS}
 T {matches clp} 2630 150 0 0 0.2 0.2 {}
 T {tail and reset never overlap} 2900 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=MCKP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2900 400 0 0 {name=MCKP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -278,8 +278,8 @@ C {lab_pin.sym} 2920 370 2 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 2920 430 2 0 {name=l202 lab=ck_b}
 C {lab_pin.sym} 2880 400 0 0 {name=l203 lab=CLK}
 C {lab_pin.sym} 2920 400 2 0 {name=l204 lab=VDD}
-T {l 0.5: about 2 ns of delay once drawn, with some 20 ff of wire a node} 2990 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCKN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {l 1: about 1 ns of delay} 2990 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 400 0 0 {name=MCKN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 3340 430 2 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 3300 400 0 0 {name=l207 lab=CLK}
 C {lab_pin.sym} 3340 400 2 0 {name=l208 lab=VSS}
 T {as mckp1} 3410 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3740 400 0 0 {name=MCKP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3740 400 0 0 {name=MCKP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 3760 430 2 0 {name=l210 lab=ck_d}
 C {lab_pin.sym} 3720 400 0 0 {name=l211 lab=ck_b}
 C {lab_pin.sym} 3760 400 2 0 {name=l212 lab=VDD}
 T {as mckp1} 3830 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4160 400 0 0 {name=MCKN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4160 400 0 0 {name=MCKN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
