@@ -5,10 +5,10 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# One half of the comparator is drawn once, as the INP side, and placed twice, the
-# second copy mirrored about the block's centre line so that it becomes the INN side.
-# The two sides are then mirror images down to every wire, and DP and DN, LP and LN
-# carry equal capacitance: 0.5 fF more on DP alone already turns a 1 mV decision.
+# one half of the comparator is drawn once, as the INP side, and placed twice, the
+# second copy mirrored about the centre line so that it becomes the INN side. The
+# sides are then mirror images down to every wire, so DP and DN, LP and LN carry equal
+# capacitance: 0.5 fF more on DP alone already turns a 1 mV decision around.
 # Inside a half, X stands for the other side's LP and Y for the other side's Q.
 
 # nmos row: the input device next to the centre line, a dummy at each end
@@ -181,7 +181,7 @@ drop 0.0 $ybridge(TAIL) $yc(TAIL)
 drop 1.2 $ybridge(rst) $yc(rst)
 
 # cross connections in the channel under the rows: each side's LP meets the other
-# side's X, and Q meets Y; LP and LN keep apart, each beside one output
+# side's X, and Q meets Y, with LP and LN 1.5 um apart and each beside one output
 set xsym [east [expr {$sx(SB) + 1.5}]]
 set xwest [expr {min(-$xsym, $xclk - 1.0)}]
 set xedge [expr {max($xsym, $clkright + 1.0)}]
@@ -202,9 +202,8 @@ foreach {name from to} {A LP X B X LP C Q Y D Y Q} {
 }
 
 # supply rails: VSS along the bottom and the top, VDD along the top
-set ytop [expr {$yclk + $rail(comp_clk,top) + 1.5}]
-set yvddrail $ytop
-set yvsstop [expr {$ytop + 2.5}]
+set yvddrail [expr {$yclk + $rail(comp_clk,top) + 1.5}]
+set yvsstop [expr {$yvddrail + 2.5}]
 foreach y [list $yvssrail $yvddrail $yvsstop] {
   r metal3 $xwest [expr {$y - 1.0}] $xedge [expr {$y + 1.0}]
 }
