@@ -5,10 +5,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* int2's output network in P1: OTA2 closes its loop through Cint alone, so its output
+* int2's output network in P1. OTA2 closes its loop through Cint alone, so its output
 * looks like 1/(beta gm), with gm 12 uS for the 8/1 pair at 0.5 uA a side (kit model at
-* tt_1v80_27) and beta about 0.9, hence 90 kOhm; each output carries its two Cint units
-* and the wiring of int2 (20 fF) and of the path to the comparator (10 fF)
+* tt_1v80_27) and beta about 0.9, which gives 90 kOhm. Each output carries its two Cint
+* units, int2's output wiring (20 fF) and the wire to the comparator (10 fF).
 .param period={1/fclk} t0=1u
 .param tm={t0 - period/4} half={vdd/2}
 vinp sinp 0 pwl(0 {half + 0.5m} {tm + 1*period} {half + 0.5m} {tm + 1*period + 2n} {half - 0.5m}
