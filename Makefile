@@ -10,7 +10,7 @@ MODEL_CORNERS := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # cores for each configuration in make test: the whole-modulator rows take the most
-cores = $(if $(filter revsd,$(1)),6,2)
+cores = $(if $(filter revsd,$(1)),8,$(if $(filter top,$(1)),3,2))
 
 # drawn blocks; int1.tcl also writes the switch cells sw and sw4, and the top level reads
 # every block's GDS

@@ -2,16 +2,21 @@
 .param vin=0.25 test1=0 test0=0 warmup=32 count=256 cmfb_start=0.65 pd_clocks=8 pd_lead=0
 .include benches/modulator.inc
 
+* the release ahead of its CLK edge, for .control
+vplead plead 0 {pd_lead}
+
 .tran 200n {tstop}
 
 .control
 set num_threads=1
 save v(clk) v(dout) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-save v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin) v(ppd) v(ptrel)
+save v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin) v(ppd) v(ptrel) v(plead)
 run
 .include benches/report.inc
 let pd_clocks = v(ppd)[0]
 let t_release = v(ptrel)[0]
+let pd_lead_us = 1e6*v(plead)[0]
+echo "pd_lead_us = $&pd_lead_us"
 let t_end = time[length(time) - 1]
 let run_end_us = 1e6*t_end
 echo "run_end_us = $&run_end_us"
@@ -29,8 +34,9 @@ let p_uw = -1e6*vdd_v*idd
 echo "p_uw = $&p_uw"
 shell PYTHONPATH=$ROOT $ROOT/build/venv/bin/python -m revsd.measure cpu
 
-* output common modes at the end of each integrating phase from the CLK edge that takes
-* the release on, and the decision before each; 1 kV marks a failed measure
+* output common modes at the end of each sampling phase from the CLK edge that takes the
+* release on; 1 kV marks a failed measure. At the end of P1 the loops have refreshed and
+* the common modes ripple by about 2 mV with the signal, against about 10 mV at the end of P2
 let t_wake = pd_clocks*tclk
 let half = vdd_v/2
 let cmx1 = (v(xdut.x1p) + v(xdut.x1n))/2
@@ -38,46 +44,73 @@ let cmx2 = (v(xdut.x2p) + v(xdut.x2n))/2
 let clocks = floor((t_stop - t_wake)/tclk)
 let cm1 = vector(clocks)
 let cm2 = vector(clocks)
-let bits = vector(clocks)
 let missing = 0
 let k = 0
 while k < clocks
-  let ts = t_wake + (k + 1)*tclk - 5n
-  let tb = t_wake + (k + 0.5)*tclk
+  let ts = t_wake + (k + 0.5)*tclk - 5n
   let c1 = 1e3
   let c2 = 1e3
-  let b = 1e3
   meas tran c1 find cmx1 at=$&ts
   meas tran c2 find cmx2 at=$&ts
-  meas tran b find v(dout) at=$&tb
   if abs(c1) > 10
     let missing = missing + 1
   end
   if abs(c2) > 10
     let missing = missing + 1
   end
-  if abs(b) > 10
-    let missing = missing + 1
-  end
   let cm1[k] = c1
   let cm2[k] = c2
-  let bits[k] = b gt half
   let k = k + 1
 end
 echo "missing_measures = $&missing"
 
-let span = 24
-.include benches/cmsettle.inc
+* The last 128 clocks give each loop's working point and the band that the signal moves
+* it through. The loops have woken at the first clock that starts 16 clocks within 1 mV
+* of that band, because a rare long run of one decision later moves int2's common mode by
+* a few mV more than the band holds. The band's two halves must agree within 1 mV.
+let span = 128
+let run = 16
+let ref_lo = clocks - span
+let ref_mid = clocks - span/2
+let wp1 = mean(cm1[ref_lo, clocks - 1])
+let wp2 = mean(cm2[ref_lo, clocks - 1])
+let band1 = maximum(abs(cm1[ref_lo, clocks - 1] - wp1))
+let band2 = maximum(abs(cm2[ref_lo, clocks - 1] - wp2))
+let drift1 = abs(mean(cm1[ref_lo, ref_mid - 1]) - mean(cm1[ref_mid, clocks - 1]))
+let drift2 = abs(mean(cm2[ref_lo, ref_mid - 1]) - mean(cm2[ref_mid, clocks - 1]))
+let drift_uv = 1e6*drift1
+if drift2 > drift1
+  let drift_uv = 1e6*drift2
+end
+let band_mv = 1e3*band1
+if band2 > band1
+  let band_mv = 1e3*band2
+end
+echo "band_mv = $&band_mv"
+let settled = clocks
+let inside = 0
+let k = 0
+while k < ref_lo
+  let inside = inside + 1
+  if abs(cm1[k] - wp1) > band1 + 1m
+    let inside = 0
+  end
+  if abs(cm2[k] - wp2) > band2 + 1m
+    let inside = 0
+  end
+  if inside >= run
+    let settled = k - run + 1
+    break
+  end
+  let k = k + 1
+end
 
-* clocks from that edge to the end of the first settled clock; a loop that drifts over
-* the reference span or sits away from VDD/2 counts as never settled
+* clocks from that edge to the end of the first settled sampling phase; a loop that
+* drifts over the reference span or sits away from VDD/2 counts as never settled
 let wake_clocks = settled + 1
 let cm1_offset_mv = 1e3*(wp1 - half)
 let cm2_offset_mv = 1e3*(wp2 - half)
 if drift_uv > 1000
-  let wake_clocks = clocks
-end
-if matches < 4
   let wake_clocks = clocks
 end
 if abs(cm1_offset_mv) > 50
