@@ -167,6 +167,20 @@ ngspice vector(n) holds 0 to n-1
    A sentinel built as ``vector(3) - 1`` would have let a missing density pass. The
    noise bench builds zeros as ``0*vector(n)``.
 
+Wake-up after power-down read on the decision history
+   The density deck first judged the two CMFB loops after PD with the start-up benches'
+   method, which compares each clock with clocks of the last 24 that follow the same four
+   decisions. With 0.25 V at the input the decisions do not fix the loop's state, the
+   halves of the reference span disagreed by 2.2 mV at tt_1v80_27, and every corner read
+   as never settled. Longer histories and nearest states in x1 and x2 did no better. The
+   common modes at the end of P2 ripple by up to 10 mV with the state, at the end of P1 by
+   up to 2.4 mV. The deck now samples at the end of P1, takes the working point and the
+   band of the last 128 clocks, and counts the clocks until both loops start a run of 16
+   clocks within 1 mV of that band. A rare long run of one decision later moves int2's
+   common mode by up to 6 mV for a few clocks, which is why a run is asked for rather than
+   every later clock. In a scratch run (int1 extracted, the other blocks schematics) this
+   read 6, 9 and 9 clocks at tt_1v80_27, ss_1v62_m20 and ff_1v98_85.
+
 Model and logic
 ---------------
 
@@ -273,6 +287,20 @@ Comparator slowed by its drawn wiring
    2.0 to 4.0 ns before it engages, more than the 1 ns of the schematic. The drawn
    comparator decides in 21.4, 42.5 and 16.6 ns at tt_1v80_27, ss_1v62_m20 and
    ff_1v98_85.
+
+Via cuts missing in the top level
+   The first LVS of the drawn top found CLK, PD, TEST1 and TEST0 open at the clock
+   generator and ctrl. The top script took each pin at the centre of its label, whose box
+   is one grid unit wide, so those pins fell half a unit off the grid. A via3 of exactly
+   the minimum 0.32 µm there came out 0.315 µm wide and Magic wrote no cut for it. Pins are
+   now read at the label's corner, on the grid, and every cut is written.
+
+Clock generator current at the fast corner
+   The drawn clkgen draws 2.0 µA on average at ff_1v98_85, against the plan's 1 µA, and
+   0.79 and 0.58 µA at tt_1v80_27 and ss_1v62_m20. In power-down with CLK running it draws
+   572 nA at ff_1v98_85, so about 0.6 µA is leakage at 85 °C and the rest is the current of
+   the slow edges in the delay chains. The clkgen before power-down was added drew about
+   2.4 µA at the same corner. This is not mended yet.
 
 Crossings
 ---------
