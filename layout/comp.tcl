@@ -5,38 +5,165 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# one half of the comparator is drawn once, as the INP side, and placed twice, the
-# second copy mirrored about the centre line so that it becomes the INN side. The
-# sides are then mirror images down to every wire, so DP and DN, LP and LN carry equal
-# capacitance: 0.5 fF more on DP alone already turns a 1 mV decision around.
-# Inside a half, X stands for the other side's LP and Y for the other side's Q.
+# The input pair and both cross-coupled pairs are split in two fingers each and drawn
+# ABBA between end dummies, every device in one orientation, in rows about the centre
+# line. The two nets of a pair get equal wiring by construction: their rails run the
+# same length between supply rails, every tap of a pair runs down to the farther of
+# its two rails, and whatever leaves the core does so at mirror positions. 0.5 fF
+# more on DP alone already turns a 1 mV decision around.
 
-# nmos row: the input device next to the centre line, a dummy at each end
-row comp_nrow {
-  {nfet_01v8 4 0.5 VSS VSS VSS VSS}
-  {nfet_01v8 4 0.5 DP INP TAIL VSS}
-  {nfet_01v8 1 0.15 LP X DP VSS}
-  {nfet_01v8 0.42 0.15 BP LP VSS VSS}
+# x centres of a row's devices and the row's span, by the placement rule of row
+proc centres {devices} {
+  global half
+  set x 0.0
+  set last ""
+  set places {}
+  foreach d $devices {
+    lassign $d model w l
+    set type [string index $model 0]
+    lassign $half([device $model $w $l]) hx hy
+    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
+    lappend places [expr {$x + $hx}]
+    set x [expr {$x + 2.0 * $hx}]
+    set last $type
+  }
+  return [list $places $x]
+}
+
+# as row, for the core: the order lists hold every net, a "." keeps a track free for
+# a shield, each rail's height is kept, and the taps of a pair run on past their own
+# rail to the partner's rail when that is farther, so that both nets of a pair get the
+# same tap lengths and crossings
+set partner {DP DN DN DP LP LN LN LP INP INN INN INP}
+proc pairrow {name devices order} {
+  global rail half track spare partner
+  set cells {}
+  foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
+  load $name -silent
+
+  lassign $order bottom top
+  set height 0
+  foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
+  set spare($name) {}
+  set i 0
+  foreach net $bottom {
+    set yb [expr {-1.4 - 0.8 * $i}]
+    if {$net eq "."} { lappend spare($name) $yb } else { set y($net,b) $yb }
+    incr i
+  }
+  set i 0
+  foreach net $top {
+    set yt [expr {$height + 1.6 + 0.8 * $i}]
+    if {$net eq "."} { lappend spare($name) $yt } else { set y($net,t) $yt }
+    incr i
+  }
+  foreach key [array names y] { set track($name,$key) $y($key) }
+
+  lassign [centres $devices] places
+  set wells {}
+  foreach d $devices cell $cells xc $places {
+    lassign $d model w l left gate right body
+    lassign $half($cell) hx hy
+    set yc [expr {$w / 2.0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $xc] [u $yc]
+    if {[string index $model 0] eq "p"} { lappend wells [list [expr {$xc - $hx - 0.3}] [expr {$yc - $hy - 0.3}] [expr {$xc + $hx + 0.3}] [expr {$yc + $hy + 0.3}]] }
+
+    set sd [expr {$l / 2.0 + 0.145}]
+    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
+      set yend $y($net,b)
+      if {[dict exists $partner $net]} { set yend [expr {min($yend, $y([dict get $partner $net],b))}] }
+      via1 $xt 0.16
+      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$yend - 0.2}]
+      via2 $xt $y($net,b)
+      lappend from($net,b) $xt
+    }
+    r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
+    r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
+    via1 $xc [expr {$w + 0.33}]
+    set yend $y($gate,t)
+    if {[dict exists $partner $gate]} { set yend [expr {max($yend, $y([dict get $partner $gate],t))}] }
+    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$yend + 0.2}]
+    via2 $xc $y($gate,t)
+    lappend from($gate,t) $xc
+    set x [expr {$xc + $hx}]
+  }
+  foreach b $wells { r nwell {*}$b }
+  for {set i 1} {$i < [llength $wells]} {incr i} {
+    lassign [lindex $wells [expr {$i - 1}]] ax1 ay1 ax2 ay2
+    lassign [lindex $wells $i] bx1 by1 bx2 by2
+    if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
+  }
+
+  # nets on both sides are joined past the last device, the supply once more after
+  # the others, so that the last column of a pair has the same neighbours as the first
+  set x [expr {$x + 0.8}]
+  set joins {}
+  foreach net $top {
+    if {[info exists y($net,b)] && [info exists y($net,t)]} { lappend joins $net }
+  }
+  if {[llength $joins] > 1} { lappend joins [lindex $joins 0] }
+  foreach net $joins {
+    via2 $x $y($net,b)
+    via2 $x $y($net,t)
+    r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
+    set x [expr {$x + 0.7}]
+  }
+  set width [expr {$x + 0.3}]
+  foreach key [array names y] {
+    r metal3 [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}] [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}]
+  }
+  set rail($name,width) [expr {$width + 0.5}]
+  set rail($name,top) [expr {$height + 1.2 + 0.8 * [llength $top]}]
+  set rail($name,bottom) [expr {-1.0 - 0.8 * [llength $bottom]}]
+}
+
+# input pair, halves of MINP (A) and MINN (B)
+set dummy {nfet_01v8 2 0.5 VSS VSS VSS VSS}
+set a {nfet_01v8 2 0.5 TAIL INP DP VSS}
+set b {nfet_01v8 2 0.5 TAIL INN DN VSS}
+set devices(comp_in) [list $dummy $a $b $b $a $dummy]
+pairrow comp_in $devices(comp_in) {{VSS DP DN . TAIL} {VSS INP INN .}}
+
+# nmos latch pair
+set dummy {nfet_01v8 0.5 0.15 VSS VSS VSS VSS}
+set a {nfet_01v8 0.5 0.15 DP LN LP VSS}
+set b {nfet_01v8 0.5 0.15 DN LP LN VSS}
+set devices(comp_latn) [list $dummy $a $b $b $a $dummy]
+pairrow comp_latn $devices(comp_latn) {{VSS DP DN . LP LN .} {VSS LN LP .}}
+
+# pmos latch pair
+set dummy {pfet_01v8 0.5 0.15 VDD VDD VDD VDD}
+set a {pfet_01v8 0.5 0.15 VDD LN LP VDD}
+set b {pfet_01v8 0.5 0.15 VDD LP LN VDD}
+set devices(comp_latp) [list $dummy $a $b $b $a $dummy]
+pairrow comp_latp $devices(comp_latp) {{VDD LP LN .} {VDD LN LP .}}
+
+# resets of both pairs, in a row of their own so that the pair rows stay narrow
+set devices(comp_rst) {
+  {pfet_01v8 0.42 0.15 VDD rst DP VDD} {pfet_01v8 0.42 0.15 VDD rst LP VDD}
+  {pfet_01v8 0.42 0.15 VDD rst LN VDD} {pfet_01v8 0.42 0.15 VDD rst DN VDD}
+}
+pairrow comp_rst $devices(comp_rst) {{VDD LP LN . DP DN .} {rst}}
+
+set core {comp_in comp_latn comp_latp comp_rst}
+
+# one side of the output logic, drawn once and placed twice: buffer of its latch node L,
+# set inverter and the nand of Q, Y being the other side's Q
+row comp_sn {
+  {nfet_01v8 0.42 0.15 BP L VSS VSS}
   {nfet_01v8 0.84 0.15 SB BP VSS VSS}
   {nfet_01v8 0.84 0.15 Q SB SQ VSS}
   {nfet_01v8 0.84 0.15 SQ Y VSS VSS}
-  {nfet_01v8 0.84 0.15 VSS VSS VSS VSS}
-} {{TAIL DP LP SB VSS BP Q SQ} {X INP LP SB Y BP}}
-
-# pmos row: resets, latch load, buffer, set inverter and the nand of Q
-row comp_prow {
-  {pfet_01v8 0.42 0.15 VDD VDD VDD VDD}
-  {pfet_01v8 0.42 0.15 DP rst VDD VDD}
-  {pfet_01v8 1 0.15 LP X VDD VDD}
-  {pfet_01v8 0.42 0.15 LP rst VDD VDD}
-  {pfet_01v8 1 0.15 BP LP VDD VDD}
+} {{SB VSS BP Q SQ} {L SB Y BP}}
+row comp_sp {
+  {pfet_01v8 1 0.15 BP L VDD VDD}
   {pfet_01v8 0.84 0.15 SB BP VDD VDD}
   {pfet_01v8 0.84 0.15 Q SB VDD VDD}
   {pfet_01v8 0.84 0.15 Q Y VDD VDD}
-  {pfet_01v8 0.84 0.15 VDD VDD VDD VDD}
-} {{DP LP SB VDD BP Q} {X rst LP SB Y BP}}
+} {{SB VDD BP Q} {L SB Y BP}}
 
-# shared clock logic, with the tail last so that TAIL stays short
+# shared clock logic
 set clkdevices {
   {pfet_01v8 0.84 0.15 rn_s CLK VDD VDD}
   {pfet_01v8 0.84 0.15 rst_n ck_d rn_s VDD}
@@ -58,196 +185,284 @@ set clkdevices {
 }
 row comp_clk $clkdevices {{rst_n ten_b ck_b VSS TAIL rn_s tn_m VDD ck_d tail_en rst} {ck_b ten_b rst_n CLK ck_d tail_en}}
 
-# x of the left terminal of the last device of a row, by the placement rule of row
-proc lastleft {devices} {
-  global half
-  set x 0.0
-  set last ""
-  foreach d $devices {
-    lassign $d model w l
-    set type [string index $model 0]
-    lassign $half([device $model $w $l]) hx hy
-    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
-    set xc [expr {$x + $hx}]
-    set x [expr {$xc + $hx}]
-    set last $type
-  }
-  return [expr {$xc - $l / 2.0 - 0.145}]
-}
-
 # latch node capacitor
-set mimsize 5
+set mimsize 4.5
 mimcell comp_mim $mimsize $mimsize
 
-# the half: nmos row, pmos row above, spines east of both, capacitor below
-load comp_half -silent
-set yrow(comp_nrow) 0.0
-set yrow(comp_prow) [expr {$rail(comp_nrow,top) + 1.5 - $rail(comp_prow,bottom)}]
+# the side cell: nmos row, pmos row above, spines east of both
+load comp_side -silent
+set yside(comp_sn) 0.0
+set yside(comp_sp) [expr {$rail(comp_sn,top) + 1.5 - $rail(comp_sp,bottom)}]
 set xend 0.0
-foreach name {comp_nrow comp_prow} {
+foreach name {comp_sn comp_sp} {
   box values 0 0 0 0
-  getcell $name child 0 0 parent 0 [u $yrow($name)]
+  getcell $name child 0 0 parent 0 [u $yside($name)]
   set xend [expr {max($xend, $rail($name,width))}]
 }
-
-# the centre-line nets run out to the half's west edge, where the bridges meet them
-foreach {name net} {comp_nrow TAIL comp_nrow VSS comp_prow rst comp_prow VDD} {
-  set y [expr {$yrow($name) + $rail($name,$net)}]
-  r metal3 -0.3 [expr {$y - 0.2}] $rail($name,width) [expr {$y + 0.2}]
-}
-
-# spines: the nets that cross to the other side run up the centre channel, west of
-# the rows, and the rest east of them
-set spines {LP X Q Y DP BP SB VSS VDD}
 set k 0
-foreach net {LP X Q Y} {
-  incr k
-  set sx($net) [expr {-1.0 * $k}]
-}
-set k 0
-foreach net {DP VSS BP VDD SB} {
-  set sx($net) [expr {$xend + 1.0 + 1.0 * $k}]
-  incr k
-}
-foreach net $spines {
+foreach net {L Y Q BP SB VSS VDD} {
+  set sx($net) [expr {$xend + 1.0 + $k}]
   set lo($net) 1e9
   set hi($net) -1e9
+  incr k
 }
-foreach name {comp_nrow comp_prow} {
-  foreach net $spines {
+foreach name {comp_sn comp_sp} {
+  foreach net {L Y Q BP SB VSS VDD} {
     if {![info exists rail($name,$net)]} { continue }
-    set y [expr {$yrow($name) + $rail($name,$net)}]
-    if {$sx($net) < 0} {
-      r metal3 [expr {$sx($net) - 0.2}] [expr {$y - 0.2}] $rail($name,width) [expr {$y + 0.2}]
-    } else {
-      r metal3 [expr {$rail($name,width) - 0.8}] [expr {$y - 0.2}] [expr {$sx($net) + 0.2}] [expr {$y + 0.2}]
-    }
+    set y [expr {$yside($name) + $rail($name,$net)}]
+    r metal3 [expr {$rail($name,width) - 0.8}] [expr {$y - 0.2}] [expr {$sx($net) + 0.2}] [expr {$y + 0.2}]
     via3 $sx($net) $y
     set lo($net) [expr {min($lo($net), $y)}]
     set hi($net) [expr {max($hi($net), $y)}]
   }
 }
+foreach net {L Y Q BP SB VSS VDD} {
+  r metal4 [expr {$sx($net) - 0.2}] [expr {$lo($net) - 0.2}] [expr {$sx($net) + 0.2}] [expr {$hi($net) + 0.2}]
+}
+set sidebottom [expr {$rail(comp_sn,bottom)}]
+set sidetop [expr {$yside(comp_sp) + $rail(comp_sp,top)}]
+select top cell
+lassign [box values] s1 s2 s3 s4
+set sidex1 [expr {$s1 / 200.0}]
+set sidex2 [expr {$s3 / 200.0}]
 
-# capacitor under the nmos row: its top plate rises on metal4 to the LP rail, its
-# bottom plate contact to the VSS rail
-set yvss [expr {$yrow(comp_nrow) + $rail(comp_nrow,VSS)}]
-set ylp [expr {$yrow(comp_nrow) + $rail(comp_nrow,LP)}]
-set ylow [expr {$yrow(comp_nrow) + $rail(comp_nrow,bottom) + 0.2}]
-set ymim [expr {$ylow - 1.5 - $mimsize / 2.0 - 0.2}]
-set xmim [expr {$rail(comp_nrow,width) - $mimsize / 2.0 - 4.0}]
-box values 0 0 0 0
-getcell comp_mim child 0 0 parent [u $xmim] [u $ymim]
-set xtop [expr {$xmim + 1.0}]
-r metal4 [expr {$xtop - 0.5}] [expr {$ymim + $mimsize / 2.0 - 1.0}] [expr {$xtop + 0.5}] [expr {$ylp + 0.2}]
-r metal3 [expr {$xtop - 0.3}] [expr {$ylp - 0.2}] $rail(comp_nrow,width) [expr {$ylp + 0.2}]
-via3 $xtop $ylp
-set xbot [expr {$xmim + $mimsize / 2.0 + 0.67}]
-r metal4 [expr {$xbot - 0.24}] [expr {$ymim + $mimsize / 2.0 - 0.5}] [expr {$xbot + 0.24}] $yvss
-via3 $xbot $yvss
-set halfbottom [expr {$ymim - $mimsize / 2.0 - 0.2}]
-set halftop [expr {$yrow(comp_prow) + $rail(comp_prow,top)}]
-
-# the whole block: the half east of the centre line and its mirror image west of it
+# the block
 load comp -silent
-set gap 6.0
-box values 0 0 0 0
-getcell comp_half child 0 0 parent [u $gap] 0
-lassign [select bbox] x1 y1 x2 y2
-box values 0 0 0 0
-getcell comp_half child 0 0 parent [u [expr {-$gap - 200.0}]] 0
-sideways
-lassign [select bbox] m1 n1 m2 n2
-move e [expr {-$x2 - $m1}]
 
-# a point of the half, as seen in each copy
-proc east {x} { global gap; return [expr {$gap + $x}] }
-proc west {x} { global gap; return [expr {-$gap - $x}] }
+# core rows, stacked and centred on x = 0
+set y 0.0
+set right 0.0
+foreach name $core {
+  if {$name ne "comp_in"} { set y [expr {$y + $rail($prev,top) + 1.5 - $rail($name,bottom)}] }
+  set yrow($name) $y
+  lassign [centres $devices($name)] places span
+  set xrow($name) [expr {-$span / 2.0}]
+  box values 0 0 0 0
+  getcell $name child 0 0 parent [u $xrow($name)] [u $y]
+  set right [expr {max($right, $xrow($name) + $rail($name,width))}]
+  set prev $name
+}
+set coretop [expr {$yrow(comp_rst) + $rail(comp_rst,top)}]
 
-# bridges across the centre line
-foreach {name net} {comp_nrow TAIL comp_nrow VSS comp_prow rst comp_prow VDD} {
-  set y [expr {$yrow($name) + $rail($name,$net)}]
-  set ybridge($net) $y
-  r metal3 [west -0.2] [expr {$y - 0.2}] [east -0.2] [expr {$y + 0.2}]
+# spine slots either side of the core: the pairs at mirror positions
+set slots {{DP DN} {LN LP} {INN INP} {TAIL TAIL} {VSS VSS} {VDD VDD}}
+set k 0
+foreach slot $slots {
+  lassign $slot west east
+  set xs [expr {$right + 0.5 + $k}]
+  set spine(west,$west) [expr {-$xs}]
+  set spine(east,$east) $xs
+  incr k
+}
+proc at {net} {
+  global spine
+  if {[info exists spine(east,$net)]} { return $spine(east,$net) }
+  return $spine(west,$net)
 }
 
-# clock row above, its tail on the centre line; TAIL comes down that line, rst beside it
-set yclk [expr {$halftop + 2.5 - $rail(comp_clk,bottom)}]
-set xclk [expr {-[lastleft $clkdevices]}]
-box values 0 0 0 0
-getcell comp_clk child 0 0 parent [u $xclk] [u $yclk]
-set clkright [expr {$xclk + $rail(comp_clk,width)}]
-foreach net {TAIL rst CLK VDD VSS} { set yc($net) [expr {$yclk + $rail(comp_clk,$net)}] }
-drop 0.0 $ybridge(TAIL) $yc(TAIL)
-drop 1.2 $ybridge(rst) $yc(rst)
-
-# cross connections in the channel under the rows: each side's LP meets the other
-# side's X, and Q meets Y, with LP and LN 1.5 um apart and each beside one output
-set xsym [east [expr {$sx(SB) + 1.5}]]
-set xwest [expr {min(-$xsym, $xclk - 1.0)}]
-set xedge [expr {max($xsym, $clkright + 1.0)}]
-set y [expr {$ylow - 1.0}]
-foreach {name step} {C 1.0 A 1.5 B 1.0 D 1.0} {
-  set yt($name) $y
-  set y [expr {$y - $step}]
-}
-set yvssrail [expr {min($y, $halfbottom) - 2.5}]
-foreach {name from to} {A LP X B X LP C Q Y D Y Q} {
-  set xa [east $sx($from)]
-  set xb [west $sx($to)]
-  r metal3 [expr {min($xa, $xb) - 0.2}] [expr {$yt($name) - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$yt($name) + 0.2}]
-  via3 $xa $yt($name)
-  via3 $xb $yt($name)
-  set lo(east,$from) $yt($name)
-  set lo(west,$to) $yt($name)
-}
-
-# supply rails: VSS along the bottom and the top, VDD along the top
-set yvddrail [expr {$yclk + $rail(comp_clk,top) + 1.5}]
-set yvsstop [expr {$yvddrail + 2.5}]
-foreach y [list $yvssrail $yvddrail $yvsstop] {
-  r metal3 $xwest [expr {$y - 1.0}] $xedge [expr {$y + 1.0}]
-}
-foreach x [list [east $sx(VSS)] [west $sx(VSS)]] {
-  via3 $x $yvssrail
-  via3 $x $yvsstop
-}
-foreach x [list [east $sx(VDD)] [west $sx(VDD)]] { via3 $x $yvddrail }
-drop [expr {$clkright - 0.5}] $yc(VSS) $yvsstop
-drop [expr {$xclk + 1.5}] $yc(VDD) $yvddrail
-
-# spines, mirrored; the cross runs and the rails stretch them
-foreach net $spines {
-  foreach side {east west} {
-    set bottom $lo($net)
-    set top $hi($net)
-    if {[info exists lo($side,$net)]} { set bottom $lo($side,$net) }
-    if {$net eq "VSS"} {
-      set bottom [expr {$yvssrail - 0.2}]
-      set top $yvsstop
+# rails of the pairs run the same length, out to the farther spine of the pair
+foreach name $core {
+  foreach key [array names track $name,*] {
+    lassign [split $key ,] row net side
+    set y [expr {$yrow($name) + $track($key)}]
+    set ys($name,$net,$side) $y
+    if {![dict exists $partner $net]} { continue }
+    if {$side eq "t" && $net in {LP LN}} {
+      # latch gate rails end at their join columns
+      r metal3 [expr {$xrow($name) - 0.3}] [expr {$y - 0.2}] [expr {$xrow($name) + $rail($name,width) - 0.5}] [expr {$y + 0.2}]
+    } else {
+      set reach [expr {max(abs([at $net]), abs([at [dict get $partner $net]])) + 0.2}]
+      r metal3 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
     }
-    if {$net eq "VDD"} { set top $yvddrail }
-    set x [$side $sx($net)]
-    r metal4 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
   }
 }
 
-# ports on the outer edges: INP, Q on the east side, INN, QB on the west, CLK west
-set yinp [expr {$yrow(comp_nrow) + $rail(comp_nrow,INP)}]
-set yq [expr {$yrow(comp_prow) + $rail(comp_prow,Q)}]
-foreach y [list $yinp $yq] {
-  r metal3 [east [expr {$rail(comp_nrow,width) - 0.8}]] [expr {$y - 0.2}] $xsym [expr {$y + 0.2}]
-  r metal3 [expr {-$xsym}] [expr {$y - 0.2}] [west [expr {$rail(comp_nrow,width) - 0.8}]] [expr {$y + 0.2}]
+# other core rails out to their spines, both ways so that they pass each pair alike,
+# and shields on the free tracks
+foreach {name net side} {comp_in TAIL b comp_in VSS b comp_in VSS t
+                         comp_latn VSS b comp_latn VSS t comp_latp VDD b comp_latp VDD t comp_rst VDD b} {
+  set y $ys($name,$net,$side)
+  set x [expr {abs([at $net])}]
+  r metal3 [expr {-$x}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+  foreach xv [list $x [expr {-$x}]] {
+    via3 $xv $y
+    lappend spans($net,$xv) $y
+  }
 }
-r metal3 $xwest [expr {$yc(CLK) - 0.2}] [expr {$xclk + 3.0}] [expr {$yc(CLK) + 0.2}]
-pin INP [expr {$xsym - 0.2}] $yinp
-pin INN [expr {-$xsym + 0.2}] $yinp
-pin Q [expr {$xsym - 0.2}] $yq
-pin QB [expr {-$xsym + 0.2}] $yq
-pin CLK [expr {$xwest + 0.2}] $yc(CLK)
-pin VSS [expr {$xwest + 0.2}] $yvssrail
-pin VDD [expr {$xwest + 0.2}] $yvddrail
+foreach name $core {
+  set net [expr {$name in {comp_latp comp_rst} ? "VDD" : "VSS"}]
+  set x [expr {abs([at $net])}]
+  foreach yr $spare($name) {
+    set y [expr {$yrow($name) + $yr}]
+    r metal3 [expr {-$x}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+    foreach xv [list $x [expr {-$x}]] {
+      via3 $xv $y
+      lappend spans($net,$xv) $y
+    }
+  }
+}
+foreach {name net side} {comp_in DP b comp_latn DP b comp_rst DP b comp_in DN b comp_latn DN b comp_rst DN b
+                         comp_latn LP b comp_latp LP b comp_rst LP b comp_latn LN b comp_latp LN b comp_rst LN b
+                         comp_in INP t comp_in INN t} {
+  set x [at $net]
+  via3 $x $ys($name,$net,$side)
+  lappend spans($net,$x) $ys($name,$net,$side)
+}
+
+# side cells, one each side, their L spines at mirror positions
+set xeast [expr {$right + 0.5 + 6.0 - $sidex1}]
+set xwest [expr {-$xeast - 2.0 * $sx(L)}]
+set ybase [expr {$rail(comp_in,bottom) - $sidebottom}]
+foreach x [list $xeast $xwest] {
+  box values 0 0 0 0
+  getcell comp_side child 0 0 parent [u $x] [u $ybase]
+}
+set top [expr {max($coretop, $ybase + $sidetop)}]
+set low [expr {min($rail(comp_in,bottom), $ybase + $sidebottom)}]
+
+# clock row above, centred
+set yclk [expr {$top + 2.5 - $rail(comp_clk,bottom)}]
+set xclk [expr {-$rail(comp_clk,width) / 2.0}]
+box values 0 0 0 0
+getcell comp_clk child 0 0 parent [u $xclk] [u $yclk]
+set clkright [expr {$xclk + $rail(comp_clk,width) - 0.5}]
+foreach net {TAIL rst CLK VDD VSS} { set yc($net) [expr {$yclk + $rail(comp_clk,$net)}] }
+foreach x [list [at TAIL] [expr {-[at TAIL]}]] {
+  via3 $x $yc(TAIL)
+  lappend spans(TAIL,$x) $yc(TAIL)
+}
+r metal3 [expr {min(-[at TAIL], $xclk) - 0.2}] [expr {$yc(TAIL) - 0.2}] [expr {max([at TAIL], $clkright) + 0.2}] [expr {$yc(TAIL) + 0.2}]
+
+# rst comes down the centre line onto the resets, above the core
+r metal3 -0.5 [expr {$yc(rst) - 0.2}] 0.5 [expr {$yc(rst) + 0.2}]
+drop 0.0 $ys(comp_rst,rst,t) $yc(rst)
+
+# channel under the rows: Q and QB cross to the other side's nand, the outputs and
+# inputs run to the edges, LP and LN reach the buffers and capacitors
+set y [expr {$low - 1.0}]
+foreach name {qbx qx out in l} {
+  set yt($name) $y
+  set y [expr {$y - 1.0}]
+}
+
+# capacitors under the channel, their top plates at mirror positions
+set mimx [expr {$mimsize / 2.0 + 0.93}]
+set mimy [expr {$mimsize / 2.0 + 0.2}]
+set ymim [expr {$yt(l) - 2.5 - $mimy}]
+set xmim [expr {$right + 0.5 + 4.0 + 4.5}]
+set yvssbottom [expr {$ymim - $mimy - 3.0}]
+foreach x [list $xmim [expr {-$xmim - 2.0}]] {
+  box values 0 0 0 0
+  getcell comp_mim child 0 0 parent [u $x] [u $ymim]
+  set xtop [expr {$x + 1.0}]
+  r metal4 [expr {$xtop - 0.5}] [expr {$ymim + $mimsize / 2.0 - 1.0}] [expr {$xtop + 0.5}] [expr {$yt(l) + 0.2}]
+  via3 $xtop $yt(l)
+  set xbot [expr {$x + $mimsize / 2.0 + 0.67}]
+  r metal4 [expr {$xbot - 0.24}] $yvssbottom [expr {$xbot + 0.24}] [expr {$ymim + $mimsize / 2.0 - 0.5}]
+  via3 $xbot $yvssbottom
+}
+
+# LP and LN from their spines to the buffers and capacitors
+foreach {net x} [list LP $xeast LN $xwest] {
+  set xs [at $net]
+  set xl [expr {$x + $sx(L)}]
+  r metal3 [expr {min($xs, $xl) - 0.2}] [expr {$yt(l) - 0.2}] [expr {max($xs, $xl) + 0.2}] [expr {$yt(l) + 0.2}]
+  via3 $xs $yt(l)
+  via3 $xl $yt(l)
+  lappend spans($net,$xs) $yt(l)
+  r metal4 [expr {$xl - 0.2}] [expr {$yt(l) - 0.2}] [expr {$xl + 0.2}] [expr {$ybase + $lo(L)}]
+}
+
+# Q from the east side, QB from the west side, each to the other side's Y
+foreach {from to name} [list $xeast $xwest qx $xwest $xeast qbx] {
+  set xq [expr {$from + $sx(Q)}]
+  set xy [expr {$to + $sx(Y)}]
+  r metal3 [expr {min($xq, $xy) - 0.2}] [expr {$yt($name) - 0.2}] [expr {max($xq, $xy) + 0.2}] [expr {$yt($name) + 0.2}]
+  via3 $xq $yt($name)
+  via3 $xy $yt($name)
+  r metal4 [expr {$xy - 0.2}] [expr {$yt($name) - 0.2}] [expr {$xy + 0.2}] [expr {$ybase + $lo(Y)}]
+}
+foreach x [list $xeast $xwest] {
+  set xq [expr {$x + $sx(Q)}]
+  via3 $xq $yt(out)
+  r metal4 [expr {$xq - 0.2}] [expr {$yt(out) - 0.2}] [expr {$xq + 0.2}] [expr {$ybase + $lo(Q)}]
+}
+
+# INP and INN down to their runs
+foreach net {INP INN} {
+  set x [at $net]
+  via3 $x $yt(in)
+  lappend spans($net,$x) $yt(in)
+}
+
+# edges: east as far as the east side reaches, west 1 um farther, so that the
+# level above can drop INN's net just outside the west edge
+set xedge [expr {max($xeast + $sidex2, -($xwest + $sidex1), $xmim + $mimx, $clkright) + 0.5}]
+set xedgewest [expr {-$xedge - 1.0}]
+set xedgewest [expr {min($xedgewest, $xclk - 0.5, -$xmim - 2.0 - $mimx - 0.5)}]
+set xedge [expr {-$xedgewest - 1.0}]
+
+# supply rails: VSS along the bottom and the top, VDD along the top
+set yvdd [expr {$yclk + $rail(comp_clk,top) + 1.5}]
+set yvsstop [expr {$yvdd + 2.5}]
+foreach y [list $yvssbottom $yvdd $yvsstop] {
+  r metal3 $xedgewest [expr {$y - 1.0}] $xedge [expr {$y + 1.0}]
+}
+foreach x [list [at VSS] [expr {-[at VSS]}]] {
+  via3 $x $yvssbottom
+  via3 $x $yvsstop
+  lappend spans(VSS,$x) $yvssbottom $yvsstop
+}
+foreach x [list [at VDD] [expr {-[at VDD]}]] {
+  via3 $x $yvdd
+  lappend spans(VDD,$x) $yvdd
+}
+foreach x [list $xeast $xwest] {
+  set xv [expr {$x + $sx(VDD)}]
+  drop $xv [expr {$ybase + $hi(VDD)}] $yvdd
+  set xv [expr {$x + $sx(VSS)}]
+  drop $xv [expr {$ybase + $hi(VSS)}] $yvsstop
+}
+foreach net {VSS VDD} {
+  set x [at $net]
+  r metal3 [expr {-$x - 0.2}] [expr {$yc($net) - 0.2}] [expr {$x + 0.2}] [expr {$yc($net) + 0.2}]
+  foreach xv [list $x [expr {-$x}]] {
+    via3 $xv $yc($net)
+    lappend spans($net,$xv) $yc($net)
+  }
+}
+
+# core spines; each pair spans the union of its two nets
+foreach key [array names spans] {
+  lassign [split $key ,] net x
+  set lo2 [tcl::mathfunc::min {*}$spans($key)]
+  set hi2 [tcl::mathfunc::max {*}$spans($key)]
+  if {[dict exists $partner $net]} {
+    set other [dict get $partner $net]
+    set xo [at $other]
+    set lo2 [expr {min($lo2, [tcl::mathfunc::min {*}$spans($other,$xo)])}]
+    set hi2 [expr {max($hi2, [tcl::mathfunc::max {*}$spans($other,$xo)])}]
+  }
+  r metal4 [expr {$x - 0.2}] [expr {$lo2 - 0.2}] [expr {$x + 0.2}] [expr {$hi2 + 0.2}]
+}
+
+# ports: INP, Q on the east edge, INN, QB at mirror positions on the west side and
+# wired on to the west edge, CLK, VDD and VSS on the west edge
+r metal3 [at INP] [expr {$yt(in) - 0.2}] $xedge [expr {$yt(in) + 0.2}]
+r metal3 $xedgewest [expr {$yt(in) - 0.2}] [at INN] [expr {$yt(in) + 0.2}]
+r metal3 [expr {$xeast + $sx(Q)}] [expr {$yt(out) - 0.2}] $xedge [expr {$yt(out) + 0.2}]
+r metal3 $xedgewest [expr {$yt(out) - 0.2}] [expr {$xwest + $sx(Q)}] [expr {$yt(out) + 0.2}]
+r metal3 $xedgewest [expr {$yc(CLK) - 0.2}] [expr {$xclk + 1.0}] [expr {$yc(CLK) + 0.2}]
+pin INP [expr {$xedge - 0.2}] $yt(in)
+pin INN [expr {-$xedge + 0.2}] $yt(in)
+pin Q [expr {$xedge - 0.2}] $yt(out)
+pin QB [expr {-$xedge + 0.2}] $yt(out)
+pin CLK [expr {$xedgewest + 0.2}] $yc(CLK)
+pin VSS [expr {$xedgewest + 0.2}] $yvsstop
+pin VDD [expr {$xedgewest + 0.2}] $yvdd
 
 select top cell
 puts "comp size: [box size]"
+puts "comp box: [box values]"
 gds write build/layout/comp.gds
 quit -noprompt

@@ -12,7 +12,7 @@ C {opin.sym} -300 160 0 0 {name=p5 lab=QB}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=VSS}
 T {input pair and tail} -40 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MINP W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MINP1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VSS}
-T {w/l 4/0.5: area for 20 mv offset at 3 sigma} 90 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINN W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {w/l 2/0.5, two per side drawn abba: area for 20 mv offset at 3 sigma} 90 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MINN1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 350 2 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 320 2 0 {name=l12 lab=VSS}
 T {w/l 0.5/1: about 20 ua, so the pair integrates for a few ns} 90 310 0 0 0.2 0.2 {}
 T {latch} 380 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MLATNP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MLATNP1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,8 +48,8 @@ C {lab_pin.sym} 440 -30 2 0 {name=l13 lab=LP}
 C {lab_pin.sym} 400 0 0 0 {name=l14 lab=LN}
 C {lab_pin.sym} 440 30 2 0 {name=l15 lab=DP}
 C {lab_pin.sym} 440 0 2 0 {name=l16 lab=VSS}
-T {w 1: regeneration gm} 510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 0 {name=MLATNN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {w 0.5, two per side drawn abba: regeneration gm} 510 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 160 0 0 {name=MLATNN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 400 160 0 0 {name=l18 lab=LP}
 C {lab_pin.sym} 440 190 2 0 {name=l19 lab=DN}
 C {lab_pin.sym} 440 160 2 0 {name=l20 lab=VSS}
 T {matches mlatnp} 510 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 320 0 0 {name=MLATPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 320 0 0 {name=MLATPP1 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 440 350 2 0 {name=l21 lab=LP}
 C {lab_pin.sym} 400 320 0 0 {name=l22 lab=LN}
 C {lab_pin.sym} 440 290 2 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 440 320 2 0 {name=l24 lab=VDD}
-T {w 1: restores the high side} 510 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=MLATPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {w 0.5, two per side drawn abba: restores the high side} 510 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=MLATPN1 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,11 +261,11 @@ C {lab_pin.sym} 2120 510 2 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 480 2 0 {name=l108 lab=VSS}
 T {same as mresqbNA} 2190 470 0 0 0.2 0.2 {}
 T {latch node load} 2500 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 0 0 0 {name=CLP W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} 2540 30 0 0 {name=l110 lab=VSS}
-T {5x5: about 110 ff a node with the drawn wiring, the load that 7x7 gave on the schematic, to steady the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {4.5x4.5: about 110 ff a node with the drawn wiring of the matched core, the load that 7x7 gave on the schematic, to steady the latch nodes against kickback} 2630 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 160 0 0 {name=CLN W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2540 130 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} 2540 190 2 0 {name=l112 lab=VSS}
 T {matches clp} 2630 150 0 0 0.2 0.2 {}
@@ -414,3 +414,57 @@ C {lab_pin.sym} 4180 910 2 0 {name=l262 lab=VSS}
 C {lab_pin.sym} 4140 880 0 0 {name=l263 lab=rst_n}
 C {lab_pin.sym} 4180 880 2 0 {name=l264 lab=VSS}
 T {minimum} 4250 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1100 0 0 {name=MINP2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4720 1070 2 0 {name=l904 lab=DP}
+C {lab_pin.sym} 4680 1100 0 0 {name=l905 lab=INP}
+C {lab_pin.sym} 4720 1130 2 0 {name=l906 lab=TAIL}
+C {lab_pin.sym} 4720 1100 2 0 {name=l907 lab=VSS}
+T {second finger of minp1} 4790 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 1100 0 0 {name=MINN2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5140 1070 2 0 {name=l908 lab=DN}
+C {lab_pin.sym} 5100 1100 0 0 {name=l909 lab=INN}
+C {lab_pin.sym} 5140 1130 2 0 {name=l910 lab=TAIL}
+C {lab_pin.sym} 5140 1100 2 0 {name=l911 lab=VSS}
+T {second finger of minn1} 5210 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1260 0 0 {name=MLATNP2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4720 1230 2 0 {name=l912 lab=LP}
+C {lab_pin.sym} 4680 1260 0 0 {name=l913 lab=LN}
+C {lab_pin.sym} 4720 1290 2 0 {name=l914 lab=DP}
+C {lab_pin.sym} 4720 1260 2 0 {name=l915 lab=VSS}
+T {second finger of mlatnp1} 4790 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5120 1260 0 0 {name=MLATNN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5140 1230 2 0 {name=l916 lab=LN}
+C {lab_pin.sym} 5100 1260 0 0 {name=l917 lab=LP}
+C {lab_pin.sym} 5140 1290 2 0 {name=l918 lab=DN}
+C {lab_pin.sym} 5140 1260 2 0 {name=l919 lab=VSS}
+T {second finger of mlatnn1} 5210 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 1420 0 0 {name=MLATPP2 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4720 1450 2 0 {name=l920 lab=LP}
+C {lab_pin.sym} 4680 1420 0 0 {name=l921 lab=LN}
+C {lab_pin.sym} 4720 1390 2 0 {name=l922 lab=VDD}
+C {lab_pin.sym} 4720 1420 2 0 {name=l923 lab=VDD}
+T {second finger of mlatpp1} 4790 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 1420 0 0 {name=MLATPN2 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5140 1450 2 0 {name=l924 lab=LN}
+C {lab_pin.sym} 5100 1420 0 0 {name=l925 lab=LP}
+C {lab_pin.sym} 5140 1390 2 0 {name=l926 lab=VDD}
+C {lab_pin.sym} 5140 1420 2 0 {name=l927 lab=VDD}
+T {second finger of mlatpn1} 5210 1410 0 0 0.2 0.2 {}
