@@ -337,10 +337,11 @@ r metal3 [expr {min(-[at TAIL], $xclk) - 0.2}] [expr {$yc(TAIL) - 0.2}] [expr {m
 r metal3 -0.5 [expr {$yc(rst) - 0.2}] 0.5 [expr {$yc(rst) + 0.2}]
 drop 0.0 $ys(comp_rst,rst,t) $yc(rst)
 
-# channel under the rows: Q and QB cross to the other side's nand, the outputs and
-# inputs run to the edges, LP and LN reach the buffers and capacitors
+# channel under the rows: Q and QB cross to the other side's nand, the outputs and,
+# past a VSS shield, the inputs run to the edges, LP and LN reach the buffers and
+# capacitors
 set y [expr {$low - 1.0}]
-foreach name {qbx qx out in l} {
+foreach name {qbx qx out shield in l} {
   set yt($name) $y
   set y [expr {$y - 1.0}]
 }
@@ -408,9 +409,9 @@ set yvsstop [expr {$yvdd + 2.5}]
 foreach y [list $yvssbottom $yvdd $yvsstop] {
   r metal3 $xedgewest [expr {$y - 1.0}] $xedge [expr {$y + 1.0}]
 }
+r metal3 $xedgewest [expr {$yt(shield) - 0.2}] $xedge [expr {$yt(shield) + 0.2}]
 foreach x [list [at VSS] [expr {-[at VSS]}]] {
-  via3 $x $yvssbottom
-  via3 $x $yvsstop
+  foreach y [list $yvssbottom $yt(shield) $yvsstop] { via3 $x $y }
   lappend spans(VSS,$x) $yvssbottom $yvsstop
 }
 foreach x [list [at VDD] [expr {-[at VDD]}]] {
