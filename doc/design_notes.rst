@@ -252,11 +252,30 @@ int2's outputs and virtual grounds coupled through their buses
 Comparator offset from drawn capacitance
    The ±1 mV decision leaves almost no room for unequal wiring on the comparator's
    inner nodes. On the schematic at tt_1v80_27, 0.5 fF added to DP alone turned every
-   1 mV decision around, and 2 fF added to LP alone made Q low at both signs. The
-   comparator is therefore drawn as one half, placed twice, the second copy mirrored
-   about the centre line. DP and DN then carry the same extracted capacitance, and LP
-   and LN differ by 0.2 fF, left by the crossing of each LP to the other side's latch
-   gates, which breaks the mirror there.
+   1 mV decision around, and 2 fF added to LP alone made Q low at both signs. The first
+   drawing was one half placed twice, the second copy mirrored, which matched the
+   wiring but gave the two devices of each pair opposite orientations and put them far
+   apart. The input pair and both cross-coupled pairs are now split in two fingers each
+   (MINP1 and MINP2 and so on, at half the width) and drawn ABBA between end dummies,
+   every device in one orientation.
+
+   In the first ABBA drawing DN carried 3.2 fF more than DP. Each row gave every net its
+   own rail, so DP lay beside the devices while DN lay beside the TAIL rail in one row
+   and the VDD rail in another. The two rails of each pair now lie side by side between
+   supply rails and run the same length, and every tap of a pair runs on to the farther
+   of the two rails. A single TAIL spine east of the core then coupled 0.95 fF to LP and
+   0.08 fF to LN, and TAIL falls at the start of every decision. TAIL now rises on two
+   spines at mirror positions, and rst comes down the centre line above the core. A VSS
+   line parts the output runs from the input runs, which had coupled Q 1.7 fF to INP and
+   0.65 fF to INN. The extracted DP and DN read 26.44 and 26.45 fF, LP and LN 56.68 and
+   56.59 fF, INP and INN 15.93 and 15.89 fF.
+
+   The bench's input at ±0.2 mV is decided the right way on every clock at the three
+   corners. At ±0.1 mV the drawn comparator holds Q low on the positive clocks at
+   tt_1v80_27, where the schematic still decides ±0.05 mV. The mirrored drawing failed
+   the same check the other way. The residue, between 0.1 and 0.2 mV, is far inside the
+   20 mV that the offset budget allows at 3σ. No source of it was found in the pairs'
+   extracted capacitances, whose totals agree within 0.1 fF.
 
 Comparator slowed by its drawn wiring
    The first extraction decided in 34 ns at tt_1v80_27 and 69 ns at ss_1v62_m20, against
@@ -265,13 +284,21 @@ Comparator slowed by its drawn wiring
    about 20 fF of rail. The minimum buffers and set inverters drove rails of similar
    size, several inverters had their input rail beside their output rail, and the LP
    and LN runs across the block lay side by side and coupled 17 fF. The cross runs now
-   sit in the channel on the centre line, the rails are ordered so that no inverter's
-   input runs beside its output, the buffer PMOS is 1 µm wide and the set NMOS 0.84 µm.
-   The latch capacitors are 5 × 5 µm, which with the drawn wiring loads each latch node
-   with about the 110 fF that 7 × 7 µm gave on the schematic. The delay inverters keep
-   L = 1 µm, so the drawn tail turns on 2.6 to 5.9 ns after the reset lets go and off
+   sit in a channel under the rows, the rails are ordered so that no inverter's input
+   runs beside its output, the buffer PMOS is 1 µm wide and the set NMOS 0.84 µm.
+
+   The matched drawing first decided in 46.2 ns at ss_1v62_m20, because its longer pair
+   rails and shields gave DP 30 fF and LP 55 fF of wiring. A supply line between the two
+   rails of each pair cut the coupling of LP to LN from 14 to 3.5 fF but raised the
+   decision to 50.3 ns. Both nodes fall together before they part, so capacitance to
+   ground costs far more than capacitance between them, and those lines were taken out
+   again. The resets moved to a row of their own, which shortens the pair rows and the
+   DP and DN rails, and the latch capacitors are 4.5 × 4.5 µm, which with the drawn
+   wiring again loads each latch node with about the 110 fF that 7 × 7 µm gave on the
+   schematic. The delay inverters keep
+   L = 1 µm, so the drawn tail turns on 2.7 to 6.1 ns after the reset lets go and off
    2.0 to 4.0 ns before it engages, more than the 1 ns of the schematic. The drawn
-   comparator decides in 21.4, 42.5 and 16.6 ns at tt_1v80_27, ss_1v62_m20 and
+   comparator decides in 21.2, 43.4 and 16.2 ns at tt_1v80_27, ss_1v62_m20 and
    ff_1v98_85.
 
 Crossings
