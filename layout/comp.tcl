@@ -338,32 +338,14 @@ r metal3 -0.5 [expr {$yc(rst) - 0.2}] 0.5 [expr {$yc(rst) + 0.2}]
 drop 0.0 $ys(comp_rst,rst,t) $yc(rst)
 
 # channel under the rows: Q and QB cross to the other side's nand, the outputs and,
-# past a VSS shield, the inputs run to the edges, LP and LN reach the buffers and
-# capacitors
+# past a VSS shield, the inputs run to the edges, LP and LN reach the buffers
 set y [expr {$low - 1.0}]
 foreach name {qbx qx out shield in l} {
   set yt($name) $y
   set y [expr {$y - 1.0}]
 }
 
-# capacitors under the channel, their top plates at mirror positions
-set mimx [expr {$mimsize / 2.0 + 0.93}]
-set mimy [expr {$mimsize / 2.0 + 0.2}]
-set ymim [expr {$yt(l) - 2.5 - $mimy}]
-set xmim [expr {$right + 0.5 + 4.0 + 4.5}]
-set yvssbottom [expr {$ymim - $mimy - 3.0}]
-foreach x [list $xmim [expr {-$xmim - 2.0}]] {
-  box values 0 0 0 0
-  getcell comp_mim child 0 0 parent [u $x] [u $ymim]
-  set xtop [expr {$x + 1.0}]
-  r metal4 [expr {$xtop - 0.5}] [expr {$ymim + $mimsize / 2.0 - 1.0}] [expr {$xtop + 0.5}] [expr {$yt(l) + 0.2}]
-  via3 $xtop $yt(l)
-  set xbot [expr {$x + $mimsize / 2.0 + 0.67}]
-  r metal4 [expr {$xbot - 0.24}] $yvssbottom [expr {$xbot + 0.24}] [expr {$ymim + $mimsize / 2.0 - 0.5}]
-  via3 $xbot $yvssbottom
-}
-
-# LP and LN from their spines to the buffers and capacitors
+# LP and LN from their spines to the buffers
 foreach {net x} [list LP $xeast LN $xwest] {
   set xs [at $net]
   set xl [expr {$x + $sx(L)}]
@@ -398,21 +380,21 @@ foreach net {INP INN} {
 
 # edges: east as far as the east side reaches, west 1 um farther, so that the
 # level above can drop INN's net just outside the west edge
-set xedge [expr {max($xeast + $sidex2, -($xwest + $sidex1), $xmim + $mimx, $clkright) + 0.5}]
+set xedge [expr {max($xeast + $sidex2, -($xwest + $sidex1), $clkright) + 0.5}]
 set xedgewest [expr {-$xedge - 1.0}]
-set xedgewest [expr {min($xedgewest, $xclk - 0.5, -$xmim - 2.0 - $mimx - 0.5)}]
+set xedgewest [expr {min($xedgewest, $xclk - 0.5, $xwest + $sx(L) - 1.0 - $mimsize / 2.0 - 1.5)}]
 set xedge [expr {-$xedgewest - 1.0}]
 
-# supply rails: VSS along the bottom and the top, VDD along the top
+# supply rails along the top
 set yvdd [expr {$yclk + $rail(comp_clk,top) + 1.5}]
 set yvsstop [expr {$yvdd + 2.5}]
-foreach y [list $yvssbottom $yvdd $yvsstop] {
+foreach y [list $yvdd $yvsstop] {
   r metal3 $xedgewest [expr {$y - 1.0}] $xedge [expr {$y + 1.0}]
 }
 r metal3 $xedgewest [expr {$yt(shield) - 0.2}] $xedge [expr {$yt(shield) + 0.2}]
 foreach x [list [at VSS] [expr {-[at VSS]}]] {
-  foreach y [list $yvssbottom $yt(shield) $yvsstop] { via3 $x $y }
-  lappend spans(VSS,$x) $yvssbottom $yvsstop
+  foreach y [list $yt(shield) $yvsstop] { via3 $x $y }
+  lappend spans(VSS,$x) $yt(shield) $yvsstop
 }
 foreach x [list [at VDD] [expr {-[at VDD]}]] {
   via3 $x $yvdd
@@ -431,6 +413,19 @@ foreach net {VSS VDD} {
     via3 $xv $yc($net)
     lappend spans($net,$xv) $yc($net)
   }
+}
+
+# latch capacitors above the side cells, each on top of its side's L spine, so that
+# both sit alike; the bottom plates rise to VSS
+set ymim [expr {$ybase + $sidetop + 2.0 + $mimsize / 2.0 + 0.2}]
+foreach x [list $xeast $xwest] {
+  set xl [expr {$x + $sx(L)}]
+  box values 0 0 0 0
+  getcell comp_mim child 0 0 parent [u [expr {$xl - 1.0}]] [u $ymim]
+  r metal4 [expr {$xl - 0.2}] [expr {$ybase + $hi(L)}] [expr {$xl + 0.2}] $ymim
+  set xbot [expr {$xl - 1.0 + $mimsize / 2.0 + 0.67}]
+  r metal4 [expr {$xbot - 0.24}] $ymim [expr {$xbot + 0.24}] $yvsstop
+  via3 $xbot $yvsstop
 }
 
 # core spines; each pair spans the union of its two nets
