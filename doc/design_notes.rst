@@ -267,8 +267,8 @@ Comparator offset from drawn capacitance
    0.08 fF to LN, and TAIL falls at the start of every decision. TAIL now rises on two
    spines at mirror positions, and rst comes down the centre line above the core. A VSS
    line parts the output runs from the input runs, which had coupled Q 1.7 fF to INP and
-   0.65 fF to INN. The extracted DP and DN read 26.44 and 26.45 fF, LP and LN 56.68 and
-   56.59 fF, INP and INN 15.93 and 15.89 fF.
+   0.65 fF to INN. The extracted DP and DN read 26.44 and 26.45 fF, LP and LN 56.73 and
+   56.69 fF, INP and INN 15.82 and 15.78 fF.
 
    The bench's input at ±0.2 mV is decided the right way on every clock at the three
    corners. At ±0.1 mV the drawn comparator holds Q low on the positive clocks at
@@ -298,7 +298,7 @@ Comparator slowed by its drawn wiring
    schematic. The delay inverters keep
    L = 1 µm, so the drawn tail turns on 2.7 to 6.1 ns after the reset lets go and off
    2.0 to 4.0 ns before it engages, more than the 1 ns of the schematic. The drawn
-   comparator decides in 21.2, 43.4 and 16.2 ns at tt_1v80_27, ss_1v62_m20 and
+   comparator decides in 21.2, 43.3 and 16.2 ns at tt_1v80_27, ss_1v62_m20 and
    ff_1v98_85.
 
 Crossings
