@@ -5,9 +5,9 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# The input pair and both cross-coupled pairs are split in two fingers each and drawn
+# the input pair and both cross-coupled pairs are split in two fingers each and drawn
 # ABBA between end dummies, every device in one orientation, in rows about the centre
-# line. The two nets of a pair get equal wiring by construction: their rails run the
+# line. the two nets of a pair get equal wiring by construction: their rails run the
 # same length between supply rails, every tap of a pair runs down to the farther of
 # its two rails, and whatever leaves the core does so at mirror positions. 0.5 fF
 # more on DP alone already turns a 1 mV decision around.
@@ -415,8 +415,8 @@ foreach net {VSS VDD} {
   }
 }
 
-# latch capacitors above the side cells, each on top of its side's L spine, so that
-# both sit alike; the bottom plates rise to VSS
+# latch capacitors above the side cells, each on top of its side's L spine so that
+# both sit alike, their bottom plates rising to VSS
 set ymim [expr {$ybase + $sidetop + 2.0 + $mimsize / 2.0 + 0.2}]
 foreach x [list $xeast $xwest] {
   set xl [expr {$x + $sx(L)}]
