@@ -42,7 +42,7 @@ rtest0 stest0 test0 100
 vpd spd 0 pwl(0 {vdd*pd_on} {t_release} {vdd*pd_on} {t_release + 2n} 0)
 rpd spd pd 100
 
-xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start}
+xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start} pd_start={vdd*pd_on}
 
 * next stage: the self-test counter's input and routing
 cdout dout 0 50f

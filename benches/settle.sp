@@ -59,6 +59,7 @@ vpt5 pt5 0 {t5}
 .ic v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.vgp)={1.8 - vdd/2} v(xint2.vgn)={1.8 - vdd/2}
 .ic v(xint1.xota.cmfb)={cmfb_start} v(xint2.xota.cmfb)={cmfb_start}
 .ic v(dout)=0 v(doutb)={vdd}
+.ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
 .tran 2n {t5}
 

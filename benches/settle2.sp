@@ -58,6 +58,7 @@ vpt3 pt3 0 {t3}
 .ic v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.vgp)={1.8 - vdd/2} v(xint2.vgn)={1.8 - vdd/2}
 .ic v(xint2.xota.cmfb)={cmfb_start}
 .ic v(dout)=0 v(doutb)={vdd}
+.ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
 * the band is under a millivolt
 .option reltol=1e-4 vntol=1e-9

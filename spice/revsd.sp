@@ -1,9 +1,12 @@
 * revsd, second-order single-bit modulator
 
-.subckt revsd VINP VINN VREFP VREFN VCM CLK PD TEST1 TEST0 IBIAS DOUT VDD VSS params: cmfb_start=0
+.subckt revsd VINP VINN VREFP VREFN VCM CLK PD TEST1 TEST0 IBIAS DOUT VDD VSS params: cmfb_start=0 pd_start=0
 
 * power-down taken on a rising CLK edge holds P1 and P1D high, and turns the mirrors off
 xclk CLK PD P1 P1D P2 P2D VDD VSS clkgen
+* the PD flop's start state: with CLK high the operating point leaves its master latch
+* at mid-rail, which can hold the first phases in power-down
+.ic v(xclk.master)={pd_start} v(xclk.pd_sync)={pd_start}
 xctrl P1D P2D DOUT QB TEST1 TEST0 SIN SCM SCM4 SREF SDP SDN VDD VSS ctrl
 xbias IBIAS ib1 ib2 PD VDD VSS bias
 

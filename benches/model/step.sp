@@ -52,6 +52,7 @@ vptstop ptstop 0 {tstop}
 .ic v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.vgp)={1.8 - vdd/2} v(xint2.vgn)={1.8 - vdd/2}
 .ic v(@cmfb1@)={@cmfb1_level@} v(@cmfb2@)={@cmfb2_level@}
 .ic v(dout)=0 v(doutb)={vdd}
+.ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
 .tran 5n {tstop}
 
