@@ -8,7 +8,7 @@ and path gain (TEST=10, one sampling unit a side on the reference, density 5/8) 
 bitstream alone.
 
 ```
- TEST1,TEST0 ──► ctrl ◄── P1 P1D P2 P2D ◄── clkgen ◄── CLK (256 kHz)
+ TEST1,TEST0 ──► ctrl ◄── P1 P1D P2 P2D ◄── clkgen ◄── CLK (256 kHz), PD
                   │ SIN SCM SCM4 SREF SDP SDN
                   ▼
  VINP,VINN ──► int1 ──────────► int2 ──────────► comp ──► DOUT
@@ -16,12 +16,22 @@ bitstream alone.
                Cint 8 units     Cint 2 units     + SR latch  │
                OTA1, SC CMFB    OTA2, SC CMFB                │
        VREFP,VREFN (DAC) ◄───────────────────────────────────┘
- IBIAS (5 uA) ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+ IBIAS (5 uA), PD ──► bias ──► IB1 (OTA1), IB2 (OTA2)
 ```
 
 Both integrators sample on the bottom plate of unit MIM capacitors (0.25 pF each), with the
 plate facing the virtual ground opened on P1 or P2 before the driven plate opens on P1D or
 P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
+
+PD (active high) stops the modulator. clkgen takes it only on a rising edge of CLK and then
+holds P1 and P1D high and P2 and P2D low, so every integrating capacitor keeps its charge,
+and bias pulls the gates of its output mirrors to VSS, so both OTAs draw no current. The
+bias current into IBIAS is turned off with PD. The self-test block takes `pd` too and ends a
+count that is running when it rises.
+
+Every block is drawn in Magic by its own script in `layout/` (`int1`, `int2`, `comp`,
+`clkgen`, `ctrl`, `bias`), and `layout/revsd.tcl` places and wires the six into the whole
+modulator. The scripts share the drawing helpers of `layout/lib.tcl`.
 
 ## Results
 
