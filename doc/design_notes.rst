@@ -263,6 +263,29 @@ int2's outputs and virtual grounds coupled through their buses
    int2 settles in 0.80 and 0.99 µs. The rest of the slowdown is the extracted load on the
    outputs, which OTA2's 1 µA tail slews.
 
+int2's output common mode moved with the idle pattern
+   With the drawn int2 in the whole modulator, its output common mode sat 51 mV above
+   VDD/2 at tt_1v80_27 and moved by about ±15 mV with the idle pattern, so the start-up
+   and power-up rows counted 64 and 40 clocks. The schematic sat 8 mV above and settled in
+   13 clocks. The extraction coupled cmfb 9.4 fF to refresh_lp, whose rail lay beside the
+   cmfb rail in OTA2's switch row. refresh_lp swings from OUTP to VSS at every P1 edge,
+   so each P2 began with cmfb pulled down by an amount that follows OUTP, and the CMFB
+   loop lifted the outputs to make up for it. cmfb_top also lay beside refresh_ln in the
+   capacitor rails, with 5.7 fF against 2.4 to 2.6 fF for the other refresh nets.
+
+   In the switch row cmfb now lies between the vbn and VSS rails and cmfb_top between
+   VDD and vbn, with the clock inverters' PMOS moved to the start of the row so that those
+   rails reach as far as the floating nets' rails. The capacitor rails of cmfb_top and
+   cmfb sit below the others between VSS lines, so that no other plate's drop crosses
+   them, and every rail runs the row's full width, so that the cmfb and cmfb_top drops
+   cross the p and n rails alike. The cmfb and cmfb_top spines sit between the VDD, vbn
+   and IB spines. cmfb couples 0.48 to 0.88 fF to each refresh net, cmfb_top 2.69 to
+   2.86 fF, and OUTP and OUTN 4.54 and 3.75 fF to cmfb. The part of that last difference
+   that remains comes from the capacitors' bottom-plate drops, which lie on the same side
+   of every unit. In the whole modulator the output common mode now sits 6 to 10 mV above
+   VDD/2 at tt_1v80_27, moving by about 1.5 mV from clock to clock, and start-up counts 17
+   clocks.
+
 Comparator offset from drawn capacitance
    The ±1 mV decision leaves almost no room for unequal wiring on the comparator's
    inner nodes. On the schematic at tt_1v80_27, 0.5 fF added to DP alone turned every

@@ -184,7 +184,10 @@ row int2_ota_t [fingers dtBd {
 row int2_ota_c [fingers dpnd {
   d {nfet_01v8 2 8 VSS VSS VSS VSS} p {nfet_01v8 2 8 OUTP cmfb VSS VSS} n {nfet_01v8 2 8 OUTN cmfb VSS VSS}
 }] {{OUTP VSS OUTN}}
+# the clock inverters' pmos come first, so that the VDD rail runs the whole length of
+# the cmfb_top rail and parts it from the p2b rail, whose edge would kick it while it floats
 row int2_ota_sw [list \
+  [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD] \
   [list nfet_01v8 0.42 0.15 p1b P1 VSS VSS] [list nfet_01v8 0.42 0.15 p2b P2 VSS VSS] \
   [list nfet_01v8 0.42 0.15 refresh_lp P2 VSS VSS] [list nfet_01v8 0.42 0.15 refresh_ln P2 VSS VSS] \
   [list nfet_01v8 0.42 0.15 cmfb_top P2 vbn VSS] [list nfet_01v8 0.42 0.15 cmfb_top P1 cmfb VSS] \
@@ -192,9 +195,8 @@ row int2_ota_sw [list \
   [list nfet_01v8 0.42 0.15 refresh_hn P1 OUTN VSS] [list nfet_01v8 0.42 0.15 refresh_ln P1 OUTN VSS] \
   [list pfet_01v8 0.42 0.15 refresh_hp p1b OUTP VDD] [list pfet_01v8 0.42 0.15 refresh_lp p1b OUTP VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hn p1b OUTN VDD] [list pfet_01v8 0.42 0.15 refresh_ln p1b OUTN VDD] \
-  [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD] \
-  [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD]] \
-  {{p1b p2b VSS vbn cmfb_top cmfb refresh_lp refresh_hp OUTP VDD OUTN refresh_hn refresh_ln}}
+  [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD]] \
+  {{p1b p2b VDD cmfb_top vbn cmfb VSS OUTP OUTN refresh_lp refresh_hp refresh_hn refresh_ln}}
 
 # cmfb capacitors {size c0 c1}, each plate dropped on metal4 to a rail below
 set caps {
@@ -217,7 +219,10 @@ foreach name {int2_ota_p int2_ota_in int2_ota_t int2_ota_c int2_ota_sw} {
   }
   set y [expr {$y + $rail($name,bottom) - 1.0}]
 }
-set capnets {OUTP refresh_hp refresh_lp cmfb cmfb_top refresh_ln refresh_hn OUTN}
+# cmfb and cmfb_top float for a phase each, so their rails go at the bottom between
+# VSS shields: no other plate's drop crosses them, and their own drops cross the p and
+# n rails alike, which all run the row's full width
+set capnets {OUTP refresh_hp refresh_lp refresh_ln refresh_hn OUTN - cmfb_top - cmfb -}
 set x $xs
 set ycap [expr {$y - 4.5}]
 foreach c $caps {
@@ -230,7 +235,12 @@ foreach c $caps {
 }
 set capright $x
 set k 0
-foreach net $capnets { set capy($net) [expr {$ycap - 4.5 - 1.0 * $k}]; incr k }
+set capshields {}
+foreach net $capnets {
+  set yk [expr {$ycap - 4.5 - 1.0 * $k}]
+  if {$net eq "-"} { lappend capshields $yk } else { set capy($net) $yk }
+  incr k
+}
 foreach key [array names bot] {
   lassign [split $key ,] x size
   lassign $bot($key) top bottom
@@ -240,14 +250,16 @@ foreach key [array names bot] {
   set xb [expr {$x + $size / 2.0 + 0.67}]
   r metal4 [expr {$xb - 0.24}] $ycap [expr {$xb + 0.24}] $capy($bottom)
   via3 $xb $capy($bottom)
-  foreach {net at} [list $top $xt $bottom $xb] {
-    if {![info exists capx($net)]} { set capx($net) $at }
-    set capx($net) [expr {min($capx($net), $at)}]
-  }
 }
+set capleft [expr {$xs + 1.0}]
 foreach net $capnets {
-  r metal3 [expr {$capx($net) - 0.3}] [expr {$capy($net) - 0.2}] $capright [expr {$capy($net) + 0.2}]
+  if {$net eq "-"} { continue }
+  r metal3 $capleft [expr {$capy($net) - 0.2}] $capright [expr {$capy($net) + 0.2}]
   lappend taps($net) [list $capright $capy($net)]
+}
+foreach y $capshields {
+  r metal3 $capleft [expr {$y - 0.2}] $capright [expr {$y + 0.2}]
+  lappend taps(VSS) [list $capright $y]
 }
 
 # spines: external nets run up to their buses, clear of the array's tracks
@@ -261,8 +273,9 @@ foreach key [array names rail *,width] { set xspine [expr {max($xspine, $rail($k
 set xspine [expr {max($xs + $xspine + 1.5, $capright + 1.5, $rowcend + 1.0)}]
 # the inputs sit apart with VSS between them, each beside its own output
 set last {OUTP INN VSS INP OUTN}
-set order {}
-foreach net [lsort [array names taps]] { if {$net ni $last} { lappend order $net } }
+# cmfb and cmfb_top each between quiet spines
+set order {P1 P2 VDD cmfb vbn cmfb_top IB}
+foreach net [lsort [array names taps]] { if {$net ni [concat $order $last]} { lappend order $net } }
 foreach net [concat $order $last] {
   if {[llength $taps($net)] < 2 && $net ni $outside} { continue }
   foreach xtrack [lsort -real $tracks] {
