@@ -283,8 +283,9 @@ int2's output common mode moved with the idle pattern
    2.86 fF, and OUTP and OUTN 4.54 and 3.75 fF to cmfb. The part of that last difference
    that remains comes from the capacitors' bottom-plate drops, which lie on the same side
    of every unit. In the whole modulator the output common mode now sits 6 to 10 mV above
-   VDD/2 at tt_1v80_27, moving by about 1.5 mV from clock to clock, and start-up counts 17
-   clocks.
+   VDD/2 at tt_1v80_27, moving by about 1.5 mV from clock to clock. Start-up from either
+   rail takes 14 and 17 clocks and power-up 8, and int2 alone settles in 0.81, 0.94 and
+   0.72 µs at tt_1v80_27, ss_1v62_m20 and ff_1v98_85.
 
 Comparator offset from drawn capacitance
    The ±1 mV decision leaves almost no room for unequal wiring on the comparator's
