@@ -4,7 +4,9 @@
 .include spice/revsd.sp
 
 .param tclk={1/fclk}
-.param tramp=10u clocks=40 tstop={clocks*tclk}
+* the band of the last 48 clocks, and a run of 16 settled clocks, must fit after the 32
+* clocks of the row
+.param tramp=10u clocks=96 tstop={clocks*tclk}
 
 * the supply, reference, input and bias current rise together from 0 V
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -99,8 +101,11 @@ while k < clocks
 end
 echo "missing_measures = $&missing"
 
-let span = 24
-.include benches/cmsettle.inc
+* at the slow corner a rare break in the idle pattern leaves clocks with the same last four
+* decisions 2.4 mV apart, so the loops are judged against the band of the last 48 clocks
+let span = 48
+let run = 16
+.include benches/cmband.inc
 
 * clocks from VDD at 1.62 V to the end of the first settled clock
 let t_settled = (settled + 1)*tclk - 5n
@@ -114,9 +119,6 @@ end
 let cm1_offset_mv = 1e3*(wp1 - half)
 let cm2_offset_mv = 1e3*(wp2 - half)
 if drift_uv > 1000
-  let counted = clocks
-end
-if matches < 4
   let counted = clocks
 end
 if abs(cm1_offset_mv) > 50

@@ -15,7 +15,7 @@ Block diagram
 
 ::
 
-    TEST1,TEST0 ──► ctrl ◄── P1 P1D P2 P2D ◄── clkgen ◄── CLK (256 kHz)
+    TEST1,TEST0 ──► ctrl ◄── P1 P1D P2 P2D ◄── clkgen ◄── CLK (256 kHz), PD
                      │ SIN SCM SCM4 SREF SDP SDN
                      ▼
     VINP,VINN ──► int1 ──────────► int2 ──────────► comp ──► DOUT
@@ -23,7 +23,7 @@ Block diagram
                   Cint 8 units     Cint 2 units     + SR latch  │
                   OTA1, SC CMFB    OTA2, SC CMFB                │
           VREFP,VREFN (DAC) ◄───────────────────────────────────┘
-    IBIAS (5 uA) ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+    IBIAS (5 uA), PD ──► bias ──► IB1 (OTA1), IB2 (OTA2)
 
 The unit capacitor is a 0.25 pF MIM capacitor. int1 samples on 1 pF and integrates on
 2 pF a side, int2 on 0.25 pF and 0.5 pF, so both integrator gains are 0.5. Both OTAs are
@@ -56,6 +56,9 @@ Pins
      - digital in
      - modulator clock, 256 kHz, 50 % duty, 0 V to VDD. P1 (sampling) follows CLK high and
        P2 (integrating) CLK low
+   * - PD
+     - digital in
+     - power-down, active high, taken on a rising edge of CLK. Low in normal operation
    * - TEST1, TEST0
      - digital in
      - test mode, see below. Both low in normal operation
@@ -329,6 +332,63 @@ int1 is drawn in Magic. It signs off with zero DRC errors in the KLayout deck an
 Magic's full rules and an LVS match. Its area is 43,658 µm², and Magic extracts 2,364 fF
 of wiring capacitance in it. The other blocks are not drawn, so the area of the whole
 modulator is not given.
+
+Power-down
+----------
+
+PD stops the modulator without losing its state. clkgen samples PD in a flip-flop on the
+rising edge of CLK, so a phase is never cut short. While the sampled PD is high, P1 and P1D
+stay high and P2 and P2D low whatever CLK does: the sampling capacitors sit on the input and
+VCM, and every integrating capacitor keeps its charge. The bias block pulls the gates of its
+output mirrors to VSS, so both OTAs draw no current. The comparator draws no static current
+and ctrl is static CMOS. The bias current into IBIAS should be turned off with PD.
+
+On release the integrators start from the state they held, and both CMFB loops settle
+within a few clocks. The first 32 clocks after the CLK edge that takes PD's fall should be
+discarded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+   * - supply current in power-down, CLK running, IBIAS off
+     - @PDMIN@
+     - @PDTYP@
+     - @PDMAX@
+     - µA
+     - ≤ 0.1 at tt_1v80_27
+   * - clocks from the CLK edge that takes PD's fall until both CMFB loops hold their
+       working point within 1 mV
+     - @WAKEMIN@
+     -
+     - @WAKEMAX@
+     - clocks
+     - ≤ 32
+   * - the same, PD falling 0.5 µs before a rising CLK edge
+     -
+     - @WAKEWORST@
+     -
+     - clocks
+     - ≤ 32
+   * - shortest P2D high time around entry into and exit from power-down
+     - @P2DMIN@
+     -
+     -
+     - µs
+     - ≥ 1.90
+
+The figures come from @PDRUN@. The first three are from the density testbench on the
+drawn blocks, which starts in power-down for 8 clocks and counts its 256 clocks from 32
+clocks after the release. The last is from clkgen's powerdown testbench on the extracted
+clkgen, which takes PD in and out at three phases of CLK each. A loop counts as settled at
+the first clock that starts 16 clocks inside the band that the signal moves its common mode
+through, widened by 1 mV.
 
 Test mode
 ---------

@@ -181,6 +181,24 @@ Wake-up after power-down read on the decision history
    every later clock. In a scratch run (int1 extracted, the other blocks schematics) this
    read 6, 9 and 9 clocks at tt_1v80_27, ss_1v62_m20 and ff_1v98_85.
 
+Power-up bench too short for its row, and its pattern broke at the slow corner
+   The power-up bench ran 40 clocks and took its reference from the last 24, so it could
+   report at most 16 clocks against a row of 32. With the drawn blocks at ss_1v62_m20 the
+   idle pattern of period four breaks about every 26 clocks, clocks with the same last four
+   decisions then lay 2.4 mV apart, and the run read as never settled although both loops
+   had settled in 7 clocks. The bench now runs 96 clocks and judges the loops, like the
+   density deck, against the band of the last 48 clocks (``benches/cmband.inc``). It reads
+   7 or 8 clocks at the three corners, with the halves of the band within 0.45 mV.
+
+Offset deck's cost at the tight tolerance
+   At reltol 1e-4 and vntol 1e-9 the 32-clock offset deck accepts about 38,000 time points,
+   1,200 a clock against 125 in the density run, and took 117 to 200 CPU-seconds a seed.
+   Two cheaper forms were tried on seeds 1 and 2 at tt_1v80_27 against the whole deck at
+   reltol 1e-6 (-0.39894 and -1.72954 mV). trtol raised to 70 read 0.0400 and -1.0252 mV, off
+   by 0.44 and 0.70 mV, and was dropped. Switching to the tight tolerance for the last two
+   clocks with ``stop`` and ``resume`` failed to converge after the stop. The deck keeps
+   reltol 1e-4 on the whole run, which read -0.39847 and -1.73050 mV.
+
 Model and logic
 ---------------
 

@@ -230,3 +230,141 @@ covering run, and the figures are those of the CI run named in the README.
        iterations a point from ngspice's ``rusage``.
      - density_points row (≤ 180 points a clock)
      - met
+
+Review of the built specification
+---------------------------------
+
+The design with every row of the specification met was read again, with the drawn int1,
+before the remaining blocks were drawn. The covering runs are those of the README's CI
+run unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R20
+     - The offset deck read v(vgp) - v(vgn) at ngspice's default reltol of 1e-3, which gave
+       a symmetric circuit 0.36 mV.
+     - serious
+     - @R20FIX@
+     - offset row and offset_stretch row (30 seeds); the convergence runs below
+     - @R20STATE@
+   * - R21
+     - On a fresh clone ``make typ``, ``make corners`` and ``make testmode`` stopped for want
+       of int1's GDS, and ``make typ`` ran its benches one after another.
+     - serious
+     - Every target that simulates a drawn block depends on ``make gds``, which builds every
+       block's GDS and the top level's. ``make typ`` and ``make testmode`` run their benches
+       side by side.
+     - the fresh-clone trials of the README
+     - fixed
+   * - R22
+     - ``.ci/run`` installed numpy, scipy and pytest into whichever python3 came first.
+     - minor
+     - A virtual environment in ``build/venv`` (``make venv``), used by ``.ci/run``, the
+       Makefile, the post commands of sign-off and the decks' ``shell`` lines.
+     - ``.ci/run`` on a clean clone
+     - fixed
+   * - R23
+     - About half of CI's CPU time was the gain bench's nine 24-clock runs at reltol 1e-6.
+     - serious
+     - The ota1_gain row reads A0 at mid-scale from two packets after 5 warm-up clocks
+       (``benches/gain.sp``, 8 clocks). The twenty-packet sweep is ``benches/swing.sp`` and
+       runs at ss_1v62_m20 and 85 °C alone, for the project row ota1_swing_gain. The
+       configurations run side by side in ``make test``.
+     - ota1_gain and ota1_swing_gain rows, the CI wall time in the README
+     - @R23STATE@
+   * - R24
+     - TEST1 and TEST0 were driven from 0 Ω. stab1 and stab2 held the output common mode at
+       exactly VDD/2, where the clocked runs sit 16 to 27 mV higher.
+     - minor
+     - 100 Ω on the TEST pins and on PD. The stability benches keep the servo at VDD/2 and
+       take ``ocm_shift`` to move it. Run at 0, +16 and +27 mV at the three corners and
+       three temperatures (``signoff sim signoff/revsd.toml stab1 stab2 --at
+       ocm_shift=0,0.016,0.027``, schematic OTAs), the lowest margins were 64.43°, 64.44°
+       and 64.49° for OTA1 and 65.65°, 65.64° and 65.62° for OTA2, so the approximation
+       moves the margin by less than 0.1°.
+     - testmode, testmode_shorted, ota1_stability and ota2_stability rows
+     - fixed
+   * - R25
+     - int1 put the metal3 plate of its MIM units on the virtual ground.
+     - minor
+     - int2 is drawn with c0 (capm) on bsp, bsn, vgp and vgn and c1 on the driven side. int1
+       keeps its orientation until it is redrawn.
+     - LVS of int2; the int2_settling row
+     - int2 fixed, int1 open
+   * - R26
+     - The drawn int1 is not symmetric in its units 4, its Cint edges, the IB and OUT tracks
+       and its CMFB capacitors.
+     - minor
+     - Left for int1's redraw. Its ports now run on to the west edge of the cell, where the
+       top level meets them.
+     - the centroid figures of R27
+     - open
+   * - R27
+     - Two Cs units swapped moved Cs p and Cs n 3.65 µm apart, and LVS could not see it.
+     - minor
+     - ``python -m revsd.centroid`` extracts the drawn integrator flat in Magic, groups the
+       unit capacitors by their nets, checks the groups against the netlist that sign-off
+       simulates, and prints the largest distance from the array's centre of a group of
+       more than one unit or of the midpoint of a p and n pair. int1.toml and int2.toml
+       hold it at 0.5 µm. The swap of R27 in a scratch copy of int1 read 3.650 µm.
+     - centroid rows of int1 and int2
+     - met, 0.000 µm in both
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R33
+     - A top-level density row and separate power-down runs added about 1,750 clocks, and
+       five more configurations ran one after another.
+     - serious
+     - The density deck starts in power-down and gives the power-down current and the
+       wake-up clocks. The configurations run side by side in ``make test``. Each new deck
+       prints its accepted time points a clock.
+     - density_points row, the CI wall time in the README
+     - @R33STATE@
+   * - R34
+     - A count running at PD ended with pass low on a good part, and the logic drew current
+       in power-down.
+     - serious
+     - ``rtl/selftest.sv`` takes ``pd`` on the falling CLK edge, holds its registers, and
+       ends a running count with busy low, done high and pass low. A start raised in
+       power-down is ignored. The decimator and the flow's power report belong to the
+       decimator's work.
+     - logic_bench (the power-down case and a whole count after it), logic_reset (a
+       reset inside power-down)
+     - self-test fixed, decimator open
+   * - R35
+     - The flat extraction of a drawn top loses a start state set inside revsd.
+     - minor
+     - revsd.toml keeps revsd as SPICE over the drawn blocks, with its start states inside
+       its own netlist. top.toml runs the drawn whole from a supply ramp with ``uic`` and no
+       initial condition.
+     - top_density row
+     - met
+   * - R36
+     - PD entering mid-P2 or leaving 0.5 µs before CLK rises cut a phase short.
+     - minor
+     - clkgen samples PD in a flop on CLK rising. Its powerdown bench enters and leaves at
+       three phases each, and the density deck releases PD 0.5 µs before a rising edge in
+       the pd_wake_worst_phase row.
+     - pd_levels, pd_p2d_whole, pd_p1_whole, pd_nonoverlap and pd_start rows of clkgen;
+       pd_wake_worst_phase
+     - met

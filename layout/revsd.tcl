@@ -61,17 +61,55 @@ foreach block {bias int2 int1} {
   set y [expr {$y + $y2 - $y1 + 6.0}]
 }
 set ytop $y
-set y [expr {$ybase + 40.0}]
-foreach block {clkgen ctrl} {
-  lassign [outline $block] x1 y1 x2 y2
-  set at($block) [list [expr {-$gap - $x2}] [expr {$y - $y1}]]
-  set y [expr {$y + $y2 - $y1 + 6.0}]
-}
-
 foreach block {int1 int2 bias clkgen ctrl} {
   foreach {pin net} $wiring($block) { set pins($block,$pin) [pinat $block $pin] }
 }
 foreach name {INN INP Q QB VSS VDD CLK} { set pins(comp,$name) [pinat comp $name] }
+
+# branches on metal3 from each column pin to its trunk: {net x1 x2 y half-width}
+proc branchlist {} {
+  global at wiring pins trunk
+  set out {}
+  foreach block {int1 int2 bias clkgen ctrl} {
+    lassign $at($block) bx by
+    foreach {name net} $wiring($block) {
+      lassign $pins($block,$name) px py
+      set px [expr {$px + $bx}]
+      set py [expr {$py + $by}]
+      set w [expr {$net in {VDD VSS} ? 0.3 : 0.2}]
+      lappend out [list $net $px $trunk($net) $py $w]
+    }
+  }
+  return $out
+}
+
+# two branches of different nets that overlap along the channel must keep metal3 spacing
+proc clash {branches} {
+  foreach a $branches {
+    foreach b $branches {
+      lassign $a na pa ta ya wa
+      lassign $b nb pb tb yb wb
+      if {$na eq $nb || max($pa, $ta) < min($pb, $tb) || max($pb, $tb) < min($pa, $ta)} { continue }
+      if {abs($ya - $yb) < $wa + $wb + 0.3} { return "$na and $nb at y $ya and $yb" }
+    }
+  }
+  return ""
+}
+
+# the logic column starts 40 um up and moves up in 0.5 um steps until no branch of its
+# pins meets one of the integrators' pins
+for {set shift 0.0} {$shift < 20.0} {set shift [expr {$shift + 0.5}]} {
+  set y [expr {$ybase + 40.0 + $shift}]
+  foreach block {clkgen ctrl} {
+    lassign [outline $block] x1 y1 x2 y2
+    set at($block) [list [expr {-$gap - $x2}] [expr {$y - $y1}]]
+    set y [expr {$y + $y2 - $y1 + 6.0}]
+  }
+  set branches [branchlist]
+  set met [clash $branches]
+  if {$met eq ""} { break }
+}
+if {$met ne ""} { error "branches $met meet" }
 
 load revsd -silent
 foreach block {int1 int2 comp clkgen ctrl bias} {
@@ -80,20 +118,11 @@ foreach block {int1 int2 comp clkgen ctrl bias} {
   getcell $block child 0 0 parent [u $bx] [u $by]
 }
 
-# branches on metal3 from each column pin to its trunk
-set branches {}
-foreach block {int1 int2 bias clkgen ctrl} {
-  lassign $at($block) bx by
-  foreach {name net} $wiring($block) {
-    lassign $pins($block,$name) px py
-    set px [expr {$px + $bx}]
-    set py [expr {$py + $by}]
-    set w [expr {$net in {VDD VSS} ? 0.3 : 0.2}]
-    r metal3 $px [expr {$py - $w}] $trunk($net) [expr {$py + $w}]
-    via3 $trunk($net) $py
-    lappend reach($net) $py
-    lappend branches [list $net [expr {min($px, $trunk($net))}] [expr {max($px, $trunk($net))}] $py $w]
-  }
+foreach branch $branches {
+  lassign $branch net px xt py w
+  r metal3 $px [expr {$py - $w}] $xt [expr {$py + $w}]
+  via3 $xt $py
+  lappend reach($net) $py
 }
 
 # the comparator's pins sit on both edges: each net leaves its trunk on metal3 above the
@@ -139,16 +168,6 @@ foreach net $order {
 foreach net $ports {
   box values [u $trunk($net)] [u [expr {$ytop + 2.8}]] [u $trunk($net)] [u [expr {$ytop + 2.8}]]
   label $net c metal4
-}
-
-# two branches of different nets that overlap along the channel must keep metal3 spacing
-foreach a $branches {
-  foreach b $branches {
-    lassign $a na xa1 xa2 ya wa
-    lassign $b nb xb1 xb2 yb wb
-    if {$na eq $nb || $xa2 < $xb1 || $xb2 < $xa1} { continue }
-    if {abs($ya - $yb) < $wa + $wb + 0.3} { error "branches $na and $nb meet at y $ya and $yb" }
-  }
 }
 
 select top cell
