@@ -98,16 +98,6 @@ proc putrow {cell y names} {
   set xmax [expr {max($xmax, $x)}]
   return $out
 }
-proc hook {cell x0 y0 pins} {
-  global rail bus
-  set k 0
-  foreach {port net} $pins {
-    set x [expr {$x0 + $rail($cell,width) - 0.8 - 1.0 * $k}]
-    drop $x [expr {$y0 + $rail($cell,$port)}] $bus($net)
-    touch $net $x
-    incr k
-  }
-}
 
 # top plates: tsp and tsn buses, the sw4 row, shared buses, the sw row, tsp4 and tsn4 buses
 set bus(tsp) [expr {$ytop + 2.0}]
@@ -200,11 +190,6 @@ via3 [expr {$xmin + 0.5}] 0.0
 # east of the rows; fingers of a pair alternate, and every row ends in dummies
 # shorted to its rail. Each finger is drawn as its own device of the width that the
 # schematic's nf gives it, because the models bin on the finger width.
-proc fingers {pattern table} {
-  set out {}
-  foreach c [split $pattern ""] { lappend out [dict get $table $c] }
-  return $out
-}
 row ota_p [fingers ebmedPQQPNOONd {
   e {pfet_01v8 5 2 VDD VDD VDD VDD} b {pfet_01v8 5 2 IB IB VDD VDD} m {pfet_01v8 5 2 vbn IB VDD VDD}
   d {pfet_01v8 7.5 2 VDD VDD VDD VDD}

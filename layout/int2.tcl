@@ -102,16 +102,6 @@ proc putrow {cell y names} {
   set xmin [expr {min($xmin, [lindex $out 0] - 6.0)}]
   return $out
 }
-proc hook {cell x0 y0 pins} {
-  global rail bus
-  set k 0
-  foreach {port net} $pins {
-    set x [expr {$x0 + $rail($cell,width) - 0.8 - 1.0 * $k}]
-    drop $x [expr {$y0 + $rail($cell,$port)}] $bus($net)
-    touch $net $x
-    incr k
-  }
-}
 
 # top plates: the switch row and its buses above
 set ya [expr {$ytop + 4.5 - $rail(int2_sw,bottom)}]
@@ -164,11 +154,6 @@ tap $railx(VSS) 0.0
 # OTA2 rows under the low buses, each net that leaves its row on a metal4 spine east
 # of the rows; fingers of a pair alternate, and every row ends in dummies shorted to
 # its rail
-proc fingers {pattern table} {
-  set out {}
-  foreach c [split $pattern ""] { lappend out [dict get $table $c] }
-  return $out
-}
 row int2_ota_p [fingers ebmedPQQPNOONd {
   e {pfet_01v8 5 2 VDD VDD VDD VDD} b {pfet_01v8 5 2 IB IB VDD VDD} m {pfet_01v8 5 2 vbn IB VDD VDD}
   d {pfet_01v8 1.25 2 VDD VDD VDD VDD}

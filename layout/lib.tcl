@@ -298,3 +298,22 @@ proc tightrow {name devices keep} {
   set rail($name,top) [expr {$height + 1.2 + 0.8 * $count(t)}]
   set rail($name,bottom) [expr {-1.0 - 0.8 * $count(b)}]
 }
+
+# switch terminals dropped on metal4 to their buses, at the cell's east end
+proc hook {cell x0 y0 pins} {
+  global rail bus
+  set k 0
+  foreach {port net} $pins {
+    set x [expr {$x0 + $rail($cell,width) - 0.8 - 1.0 * $k}]
+    drop $x [expr {$y0 + $rail($cell,$port)}] $bus($net)
+    touch $net $x
+    incr k
+  }
+}
+
+# one device a finger, from a pattern of letters and their table
+proc fingers {pattern table} {
+  set out {}
+  foreach c [split $pattern ""] { lappend out [dict get $table $c] }
+  return $out
+}
