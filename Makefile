@@ -4,13 +4,11 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := clkgen ctrl sw sw4 ota1 ota2 comp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1v80_27
 MODEL_CORNERS := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# cores for each configuration in make test: the whole-modulator rows take the most
-cores = $(if $(filter revsd,$(1)),8,$(if $(filter top,$(1)),3,2))
 
 # drawn blocks; int1.tcl also writes the switch cells sw and sw4, and the top level reads
 # every block's GDS
@@ -86,14 +84,15 @@ window: netlist gds venv
 	signoff sim signoff/revsd.toml model $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m revsd.window $(foreach corner,$(MODEL_CORNERS),build/signoff/revsd.sim.model/spec/model/$(corner)/parameters.json)
 
-# the configurations run side by side, each with its own share of the cores; the
-# last lines of every one are printed, and any that fails fails the target
+# the configurations run side by side, the whole-modulator rows with the most cores; the
+# log of every one is printed, and any that fails fails the target
 test: netlist gds venv
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(call cores,$$name) > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  case $$name in revsd) cores=8;; top) cores=3;; *) cores=2;; esac; \
+	  signoff run $$config -j $$cores > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; status=0; for entry in $$pids; do \
 	  pid=$${entry%%:*}; name=$${entry#*:}; \
 	  if wait $$pid; then echo "== $$name: exit 0"; else echo "== $$name: FAILED"; status=1; fi; \
