@@ -328,10 +328,37 @@ The model adds the noise terms to its loop as seeded sequences, so the SNDR with
 an estimate too. With the noise seed fixed, a single record moves the SNDR by about
 ±0.5 dB after small changes of the parameters.
 
-int1 is drawn in Magic. It signs off with zero DRC errors in the KLayout deck and in
-Magic's full rules and an LVS match. Its area is 43,658 µm², and Magic extracts 2,364 fF
-of wiring capacitance in it. The other blocks are not drawn, so the area of the whole
-modulator is not given.
+The table above was measured with int1 alone drawn. Every block has been drawn since, each
+signs off alone, and the whole modulator is drawn too; the README gives the figures of that
+design, with the schematic figure beside the drawn one, and the areas below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - extracted wiring
+   * - int1
+     - 43,504 µm²
+     - 2,449 fF
+   * - int2
+     - 20,551 µm²
+     - 1,158 fF
+   * - comp
+     - 7,037 µm²
+     - 462 fF
+   * - clkgen
+     - 4,948 µm²
+     - 429 fF
+   * - ctrl
+     - 3,553 µm²
+     - 316 fF
+   * - bias
+     - 1,068 µm²
+     - 79 fF
+   * - revsd, the whole
+     - 176,187 µm²
+     - 5,988 fF
 
 Power-down
 ----------
@@ -358,32 +385,32 @@ discarded.
      - unit
      - limit
    * - supply current in power-down, CLK running, IBIAS off
-     - @PDMIN@
-     - @PDTYP@
-     - @PDMAX@
+     - 0.018
+     - 0.031
+     - 1.88
      - µA
      - ≤ 0.1 at tt_1v80_27
    * - clocks from the CLK edge that takes PD's fall until both CMFB loops hold their
        working point within 1 mV
-     - @WAKEMIN@
+     - 6
      -
-     - @WAKEMAX@
+     - 9
      - clocks
      - ≤ 32
    * - the same, PD falling 0.5 µs before a rising CLK edge
      -
-     - @WAKEWORST@
+     - 8
      -
      - clocks
      - ≤ 32
    * - shortest P2D high time around entry into and exit from power-down
-     - @P2DMIN@
+     - 1.913
      -
      -
      - µs
      - ≥ 1.90
 
-The figures come from @PDRUN@. The first three are from the density testbench on the
+The figures come from the CI run that the README names, on the drawn blocks (ss_1v62_m20 lowest and ff_1v98_85 highest current, which is leakage at 85 °C). The first three are from the density testbench on the
 drawn blocks, which starts in power-down for 8 clocks and counts its 256 clocks from 32
 clocks after the release. The last is from clkgen's powerdown testbench on the extracted
 clkgen, which takes PD in and out at three phases of CLK each. A loop counts as settled at

@@ -252,9 +252,17 @@ run unless a row names another.
      - The offset deck read v(vgp) - v(vgn) at ngspice's default reltol of 1e-3, which gave
        a symmetric circuit 0.36 mV.
      - serious
-     - @R20FIX@
+     - ``benches/offset.sp`` runs at reltol 1e-4 and vntol 1e-9. Seeds 1 and 2 of the
+       current design at tt_1v80_27 read -0.39847 and -1.73050 mV at 1e-4 and -0.39894
+       and -1.72954 mV at 1e-6, for 117 to 200 and 495 CPU-seconds a seed. With int1 drawn
+       and the other blocks schematics, two seeds read 0.73434, 0.73526 and 0.73530 mV and
+       0.67600, 0.67827 and 0.67825 mV at 1e-4, 1e-5 and 1e-6, for 117, 177 to 188 and 344
+       to 363 CPU-seconds. The start-up and power-up benches, run once at reltol 1e-4 and
+       vntol 1e-9 at tt_1v80_27, read 14 and 17 clocks from the two rails, as at the default
+       tolerance, and 5 clocks from 0 V against 8 at the default tolerance, both far inside
+       the 32 of their rows
      - offset row and offset_stretch row (30 seeds); the convergence runs below
-     - @R20STATE@
+     - met, 3σ from -3.24 to +3.46 mV (σ 1.12 mV); stretch missed
    * - R21
      - On a fresh clone ``make typ``, ``make corners`` and ``make testmode`` stopped for want
        of int1's GDS, and ``make typ`` ran its benches one after another.
@@ -279,7 +287,7 @@ run unless a row names another.
        runs at ss_1v62_m20 and 85 °C alone, for the project row ota1_swing_gain. The
        configurations run side by side in ``make test``.
      - ota1_gain and ota1_swing_gain rows, the CI wall time in the README
-     - @R23STATE@
+     - gain rows met (51.4 to 52.4 dB, and 40.1 dB across the swing); CI time open, see R33
    * - R24
      - TEST1 and TEST0 were driven from 0 Ω. stab1 and stab2 held the output common mode at
        exactly VDD/2, where the clocked runs sit 16 to 27 mV higher.
@@ -339,7 +347,7 @@ Review of the plan beyond the specification
        wake-up clocks. The configurations run side by side in ``make test``. Each new deck
        prints its accepted time points a clock.
      - density_points row, the CI wall time in the README
-     - @R33STATE@
+     - open: CI took 48 min 49 s on 8 cores, over 30 minutes, and is on the pending list; density_points met, 130 to 131 a clock
    * - R34
      - A count running at PD ended with pass low on a good part, and the logic drew current
        in power-down.

@@ -35,63 +35,94 @@ modulator. The scripts share the drawing helpers of `layout/lib.tcl`.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the commit
-"Datasheet with the model, logic and flow figures and the model curves; design review
-rows R3, R5, R9 and R10 name their runs; README use of the model, window and self-test
-targets". int1 is drawn in Magic and extracted with capacitance only, and every bench
-that holds int1 simulates that extracted netlist. The other blocks are schematics (leaf cells from xschem, int2 and the top level
-in SPICE, with estimated wire loads). stab1, stab2 and noise run OTA1 or OTA2 alone on the
-schematic. The model takes its parameters from block runs at each corner, with int1
-extracted and OTA1 and OTA2 from their schematics, and its noise terms are estimates from
-`.noise`.
+The figures below come from one run of `.ci/run` on a clean clone of the commit "make
+test: the corners file is no configuration, and each configuration's share of the cores is
+set in the shell, where its name is known". Each figure names its view:
 
-| figure | limit | result | source, corners |
-|---|---|---|---|
-| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 82.1 to 83.5 dB | model, all three (ff_1v98_85 lowest) |
-| SNDR, stretch | ≥ 84 dB | 82.1 dB, not met | model, ff_1v98_85 |
-| model against transistors, density at 0.25 V over 256 clocks | ≤ 1 % of span | 0 to 0.39 % | model and extracted int1, all three |
-| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.35 to 0.61 µs | extracted, all three, -20 to 85 °C |
-| int1 input offset, 3σ about the mean over 30 seeds | ±6 mV | -4.14 to +4.27 mV (σ 1.40 mV) | extracted int1, tt_1v80_27 |
-| int1 input offset, stretch | ±3 mV | -4.14 to +4.27 mV, not met | extracted int1, tt_1v80_27 |
-| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | extracted int1, all three, -20 to 85 °C |
-| int1 settling, loaded by int2 and the comparator, in `signoff/revsd.toml` | ≤ 1.5 µs | 0.35 to 0.61 µs | extracted int1, all three, -20 to 85 °C |
-| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 to 0.34 % (163 or 164 ones) | extracted int1, all three, and ss_1v62_m20 at 1.98 V |
-| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of full scale | 0.13 %, 0 %, 0.52 % | extracted int1, tt_1v80_27 |
-| TEST=10 density error against 5/8 | ≤ 2 % | 0 to 0.63 % (160 or 159 ones) | extracted int1, all three |
-| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of full scale | 0 % | extracted int1, all three |
-| supply power, bench bias counted | ≤ 150 µW | 43.5 µW | extracted int1, tt_1v80_27 |
-| accepted time points a clock, density run | ≤ 180 | 119.8 to 125.8 | extracted int1, all three |
-| OTA1 lowest phase margin | ≥ 45° | 64.4° | schematic, all three, -20 to 85 °C |
-| OTA2 lowest phase margin | ≥ 45° | 65.8° | schematic, all three, -20 to 85 °C |
-| OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | 8.3 to 9.8 µV | schematic, all three |
-| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 7 to 8 | extracted int1, all three |
-| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 13 to 16 | extracted int1, all three |
-| self-test testbench, failed checks | 0 | 0 of 28 cases | RTL in Icarus |
-| self-test reset test, unknown outputs | 0 | 0 in 12,106 checks | RTL in Icarus |
-| self-test flow on sky130hd, violations | 0 | 0 | routed, OpenROAD flow |
-| self-test slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.786 ns and 0.231 ns (hold) | routed, ss_100C_1v60 and ff_n40C_1v95 |
+- drawn leaves: int1, int2, comp, clkgen, ctrl and bias each drawn in Magic and extracted
+  with capacitance only, joined by the SPICE level `spice/revsd.sp` with no wire load
+  between them (`signoff/revsd.toml`, and each block's own configuration);
+- drawn whole: the top level `layout/revsd.tcl` extracted flat (`signoff/top.toml`);
+- schematic: the xschem and SPICE netlists with no layout, from `make schematic` run on a
+  fresh clone of the commit "Swing row met at 40.1 dB with the drawn leaves, so it leaves
+  the pending list", whose circuits are those of the drawn leaves. int2 and the level above
+  no longer carry estimated wire loads, since both are drawn;
+- model: `revsd/model.py` with its parameters from block runs at each corner (int1 and int2
+  extracted, OTA1 and OTA2 from their schematics) and its noise terms estimated from
+  `.noise`.
 
-int1 signs off with SIGNOFF PASS: zero DRC errors in the KLayout deck and in Magic's full
-rules, an LVS match, the settling row met on the extracted netlist and the planted layout
-fault caught by LVS. Its area is 43,658 µm² and Magic extracts 2,364 fF of wiring
-capacitance in it. The layout is pictured in `doc/int1_layout.png`.
+| figure | limit | drawn | schematic | view, corners |
+|---|---|---|---|---|
+| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 82.6 to 83.4 dB | | model, all three (tt_1v80_27 lowest) |
+| SNDR, stretch | ≥ 84 dB | 82.6 dB, not met | | model |
+| model against transistors, density at 0.25 V over 256 clocks | ≤ 1 % of span | 0 to 0.39 % | | model and drawn leaves, all three |
+| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 to 0.34 % (164, 164, 163 ones at tt, ss, ff) | 0.27 % (164 ones) at all three | drawn leaves |
+| the same at ss_1v62_m20 and 1.98 V | ≤ 1.5 % | 0.27 % (164 ones) | 0.27 % | drawn leaves |
+| the same on the drawn whole, from a supply ramp | ≤ 1.5 % | 0.27 to 0.34 % (164, 163, 163 ones at tt, ss, ff) | | drawn whole, all three |
+| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of span | 0.13 %, 0 %, 0.13 % | | drawn leaves, tt_1v80_27 |
+| TEST=10 density error against 5/8 | ≤ 2 % | 0 % (160 ones) at all three | 0 % (160 ones) at all three | drawn leaves |
+| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of span | 0 % (128 ones) at all three | | drawn leaves |
+| int1 input offset, 3σ about the mean over 30 seeds, reltol 1e-4 | ±6 mV | -3.24 to +3.46 mV (σ 1.12 mV) | -2.54 to +2.79 mV (σ 0.89 mV) | drawn leaves, tt_1v80_27 |
+| int1 input offset, stretch | ±3 mV | -3.24 to +3.46 mV, not met | met | drawn leaves, tt_1v80_27 |
+| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.36 to 0.62 µs | 0.29 to 0.53 µs | drawn leaves, all three, -20 to 85 °C |
+| int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.36 to 0.62 µs | | drawn leaves, all three, -20 to 85 °C |
+| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | 51.4 to 52.4 dB | drawn leaves, all three, -20 to 85 °C |
+| OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.1 dB | | drawn leaves, ss_1v62_m20 at 85 °C |
+| supply power, bench bias counted | ≤ 150 µW | 44.5 µW | 43.2 µW | drawn leaves, tt_1v80_27 |
+| the same on the drawn whole | | 44.9 µW (39.2 and 55.4 µW at ss and ff) | | drawn whole |
+| supply current in power-down, CLK running, bias off | ≤ 0.1 µA at tt | 0.031 µA (0.018 and 1.88 µA at ss and ff) | 0.013 µA | drawn leaves |
+| clocks from PD's release to both CMFB loops within 1 mV | ≤ 32 clocks | 6 to 9 | 5 to 8 | drawn leaves, all three |
+| the same, PD falling 0.5 µs before a CLK edge | ≤ 32 clocks | 8 | 8 | drawn leaves, tt_1v80_27 |
+| accepted time points a clock, density run | ≤ 180 | 130.3 to 131.5 | 113 to 123 | drawn leaves, all three (drawn whole 140 to 152) |
+| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 7 to 8 | | drawn leaves, all three |
+| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 13 to 17 | | drawn leaves, all three |
+| OTA1 lowest phase margin | ≥ 45° | | 64.4° | schematic, all three, -20 to 85 °C |
+| OTA2 lowest phase margin | ≥ 45° | | 65.6° | schematic, all three, -20 to 85 °C |
+| OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | | 8.3 to 9.8 µV | schematic, all three |
+| int2 settling to 0.1 %, `signoff/int2.toml` | ≤ 1.5 µs | 0.71 to 0.96 µs | | drawn int2, all three, -20 to 85 °C |
+| comparator decision with ±1 mV, `signoff/comp.toml` | ≤ 50 ns | 16.2 to 43.3 ns | | drawn comp, all three |
+| clkgen lowest non-overlap, `signoff/clkgen.toml` | ≥ 5 ns | 14.2 to 18.2 ns | | drawn clkgen, all three |
+| clkgen in and out of power-down: wrong levels, shortest P1 and P2D, lowest gap | 0, ≥ 1.90 µs, ≥ 5 ns | 0, 1.912 and 1.913 µs, 13.8 ns | | drawn clkgen, all three |
+| ctrl enables against the truth table, `signoff/ctrl.toml` | 0 wrong | 0 of 96 | | drawn ctrl, all three |
+| IB1 and IB2 against 1 µA, `signoff/bias.toml` | ≤ 10 % | 0.46 to 2.13 % | | drawn bias, all three |
+| capacitor centroids of int1 and int2 | ≤ 0.5 µm | 0.000 µm in both | | drawn int1 and int2 |
+| self-test testbench, failed checks | 0 | 0 of 30 cases | | RTL in Icarus |
+| self-test reset test, unknown outputs | 0 | 0 in 12,709 checks | | RTL in Icarus |
+| self-test flow on sky130hd, violations | 0 | 0 | | routed, OpenROAD flow |
+| self-test slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.838 ns and 0.262 ns (hold) | | routed, ss_100C_1v60 and ff_n40C_1v95 |
 
-`signoff run signoff/revsd.toml` ends SIGNOFF PASS: every row is met at every corner, and
-the three planted faults (an OTA1 sizing slip caught by the noise row, a decode slip in
-ctrl caught by the model against transistors row, and a window compare slip caught by the
-self-test testbench) fail their rows. The stretch rows for SNDR and offset are printed and
-missed. The pending list, which CI prints, holds the OTA1 gain target across the full
-swing, a design target that the gain testbench misses by 0.4 dB at its outermost packet,
-and three rows where sign-off itself does not serve the design (their reasons start with
+Every configuration in `signoff/` ends SIGNOFF PASS: int1, int2, comp, clkgen, ctrl,
+bias and top with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
+match, and revsd with every row met at every corner. The six planted faults fail their
+checks: an OTA1 sizing slip (noise row), a decode slip drawn in ctrl's schematic and layout
+(model against transistors), a window compare slip in the self-test (logic testbench), the
+dummy straps left out of int1 and one Cint unit of int2 drawn with its plates swapped (LVS
+of int1 and int2), and int2's inputs crossed in the top level's wiring (LVS of the top). The
+stretch rows for SNDR and offset are printed and missed on the drawn leaves; the offset stretch is met on the schematic. The pending list, which CI
+prints, holds clkgen's current at the fast corner, 2.0 µA against the plan's 1 µA, the CI
+wall time below, and three rows where sign-off itself does not serve the design (their reasons start with
 `tool:`).
 
-The whole CI run took 33 minutes 21 seconds of wall time on 8 cores, while `make selftest`
-ran beside it on two of them, and a 256-clock density run at tt_1v80_27 took 262
-CPU-seconds in it. A second clean-clone run, of the commit "README and datasheet record
-the make selftest run: 640 and 512 ones, pass in both modes", gave the same figures in 28
-minutes 24 seconds with the machine to itself (243 CPU-seconds for that density run). The
-same deck took 700 CPU-seconds in an earlier run on this machine, so
-the counts of time points, not the seconds, judge its cost.
+| block | area | extracted wiring |
+|---|---|---|
+| int1 | 43,504 µm² | 2,449 fF |
+| int2 | 20,551 µm² | 1,158 fF |
+| comp | 7,037 µm² | 462 fF |
+| clkgen | 4,948 µm² | 429 fF |
+| ctrl | 3,553 µm² | 316 fF |
+| bias | 1,068 µm² | 79 fF |
+| revsd, the whole | 176,187 µm² (278.6 × 632.4 µm) | 5,988 fF |
+
+The whole is pictured in `doc/revsd_layout.png` (drawn whole) and int1 in
+`doc/int1_layout.png`. The blocks take 80,661 µm² of the whole; the rest is the channel of
+trunks between the logic and the integrators and the space beside the logic column.
+
+The whole CI run took 48 minutes 49 seconds of wall time on 8 cores with the machine to
+itself, over the 30 minutes that CI aims at, and it is on the pending list. `signoff run
+signoff/revsd.toml` took 37 minutes in its rows and 11 in its faults, beside the other
+configurations. The 30 offset seeds at reltol 1e-4 are the largest share: about 38,000
+accepted time points and 130 to 228 CPU-seconds a seed in this run, against 130 points a clock in the
+density run. The density run at tt_1v80_27 took 332 CPU-seconds for its 296 clocks.
 
 ## Use
 
@@ -99,46 +130,74 @@ Set up and run the main job, the whole modulator on transistors at typical:
 
     make typ
 
-Run the tests, pytest and then `signoff run` on every configuration in `signoff/`:
+Run the tests, pytest and then `signoff run` on every configuration in `signoff/`, side by
+side:
 
     make test
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest) and calls `make test`.
-Other targets are `make corners`, `make testmode`, `make layout` (the int1 layout, then
-`signoff run signoff/int1.toml`) and `make crossings` (each block's shortest bench at the
-crossings of the supply, temperature and passive ranges, outside CI).
+`.ci/run` makes a virtual environment in `build/venv` with numpy, scipy and pytest (`make
+venv`), and calls `make test`. The Makefile, the decks and the post commands of sign-off run
+Python from that environment. Every target that simulates builds the netlists and every
+block's GDS first.
+
+| target | runs | wall time on a fresh clone |
+|---|---|---|
+| `make typ` | density, transfer and TEST=10 at tt_1v80_27, side by side | 11 min 1 s |
+| `make testmode` | TEST=01 and TEST=10 at the three corners | 6 min 57 s |
+| `make layout` | every layout, then `signoff run signoff/int1.toml` | 1 min 1 s |
+| `make model CORNER=ss_1v62_m20` | the model testbench at one corner | 5 min 16 s |
+| `make schematic` | density, TEST=10, the 30-seed offset, A0, power and int1 settling on the schematics at the three corners | 23 min 36 s (JOBS=5) |
+| `make selftest COUNT=4` | the transistor self-test set-up on four clocks | 43 s, exits 2 (see below) |
+| `make corners` | `signoff run signoff/revsd.toml` | not tried alone; its configuration is part of `make test` |
+| `make window` | the model testbench at the three corners, then the self-test window | not tried in this change |
+| `make crossings` | each block's shortest bench at the crossings of the ranges | not tried in this change |
+
+The wall times are those of one fresh clone (`git clone`, an empty HOME, then each target in
+turn) of the commit "Swing row met at 40.1 dB with the drawn leaves, so it leaves the
+pending list", on 8 cores that other runs shared. Each target built what it needed and
+ended with exit 0, except `make selftest COUNT=4`. There both testbenches ran, the RTL's
+count equalled the ones of DOUT in the trace (count_error = 0), and make exited non-zero
+because the pass rows of `benches/selftest.toml` cannot be met in four clocks, as intended
+for a set-up try. `make corners`, `make window` and `make crossings` were not run on a
+fresh clone in this change, for their CPU time: `make corners` is the revsd part of `make
+test`, and `make window` runs the model testbench three times, as `make model` does once.
 
 The behavioural model is `revsd/model.py`. Its testbench simulates the blocks at one
 corner, then a 256-clock transistor run at 0.25 V, then the model:
 
     make model CORNER=ss_1v62_m20
-    python3 -m revsd.model --ideal
+    build/venv/bin/python -m revsd.model --ideal
 
 `make window` runs the model testbench at the three corners and then writes the self-test
 window, `rtl/selftest_window.svh`, and the self-test bitstreams in `tests/cases/selftest/`
-from the model (`python3 -m revsd.window`).
+from the model (`python -m revsd.window`).
 
 `make selftest` runs TEST=10 and TEST=01 on transistors at tt_1v80_27 for 1024 clocks,
 with the RTL of `rtl/selftest.sv` counting DOUT in ngspice through d_cosim and Icarus. It
 takes about an hour on two cores and is not part of CI (`make selftest COUNT=4` tries
 the set-up on four clocks). Run as `taskset -c 6,7 make selftest JOBS=2` at the commit
-"Window tests hold modes 00 and 11 to no pass", with int1 extracted, it counted 640 ones
-in TEST=10 and 512 in TEST=01, the RTL raised pass in both modes, and its counts equalled
-the ones of DOUT sampled from the trace. Each run took about 3,040 CPU-seconds. The self-test block's own testbench and its OpenROAD flow on
-sky130hd (`flow/run.sh`) are the `logic` and `flow` testbenches of `signoff/revsd.toml`.
+"Window tests hold modes 00 and 11 to no pass", with int1 extracted and the other blocks
+schematics, it counted 640 ones in TEST=10 and 512 in TEST=01, the RTL raised pass in both
+modes, and its counts equalled the ones of DOUT sampled from the trace. It has not been run
+on the drawn blocks. The self-test block's own testbench and its OpenROAD flow on sky130hd
+(`flow/run.sh`) are the `logic` and `flow` testbenches of `signoff/revsd.toml`.
+
+The layouts are drawn by `make gds`, one Magic script a block in `layout/`, and pictured by
+`$PYTHON_EXE layout/plot.py GDS PNG` (`doc/revsd_layout.png` is the whole, drawn).
 
 The datasheet is `doc/datasheet.rst`. Its curves are drawn by `doc/plots.py`, which needs
-matplotlib (`python3 -m pip install matplotlib`, not installed by CI), from the run folders
-of a settle run of `signoff/int1.toml`, of a run of `signoff/revsd.toml` that holds the
-transfer and density testbenches, and from the model's parameter files:
+matplotlib (`build/venv/bin/python -m pip install matplotlib`, not installed by CI), from the
+run folders of a settle run of `signoff/int1.toml`, of a run of `signoff/revsd.toml` that
+holds the transfer and density testbenches, and from the model's parameter files:
 
     signoff sim signoff/int1.toml settle --corner ss_1v62_m20
-    PYTHONPATH=. python3 doc/plots.py settle build/signoff/int1.sim.settle doc/int1_settle.png
-    PYTHONPATH=. python3 doc/plots.py transfer build/signoff/revsd doc/transfer.png --model PARAMETERS
-    PYTHONPATH=. python3 doc/plots.py spectrum PARAMETERS doc/spectrum.png
-    PYTHONPATH=. python3 doc/plots.py level doc/sndr_level.png PARAMETERS...
+    PYTHONPATH=. build/venv/bin/python doc/plots.py settle build/signoff/int1.sim.settle doc/int1_settle.png
+    PYTHONPATH=. build/venv/bin/python doc/plots.py transfer build/signoff/revsd doc/transfer.png --model PARAMETERS
+    PYTHONPATH=. build/venv/bin/python doc/plots.py spectrum PARAMETERS doc/spectrum.png
+    PYTHONPATH=. build/venv/bin/python doc/plots.py level doc/sndr_level.png PARAMETERS...
 
 where PARAMETERS is a `parameters.json` that the model testbench leaves in its run folder.
+The curves in the datasheet were drawn before the blocks other than int1 were drawn.
 
 ## Tools
 
