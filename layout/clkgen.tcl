@@ -70,18 +70,7 @@ phase 2 clock2 P1D
 
 # rows stacked, pd on top, each net that leaves its row tapped at the row's end
 load clkgen -silent
-set y 0.0
-foreach name {clkgen_pd clkgen_phase1 clkgen_phase2} {
-  set y [expr {$y - $rail($name,top)}]
-  box values 0 0 0 0
-  getcell $name child 0 0 parent 0 [u $y]
-  foreach key [array names rail $name,*] {
-    set net [lindex [split $key ,] 1]
-    if {$net in {width top bottom}} { continue }
-    lappend taps($net) [list [expr {$rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
-  }
-  set y [expr {$y + $rail($name,bottom) - 1.0}]
-}
+set y [stack {clkgen_pd clkgen_phase1 clkgen_phase2}]
 set ytop 1.5
 set ybot [expr {$y - 0.5}]
 

@@ -40,18 +40,7 @@ tightrow ctrl_enable [concat [gate P1D TEST0 SCM4] [gate P2D Q SDP] [gate P2D QB
 
 # rows stacked, each net that leaves its row tapped at the row's end
 load ctrl -silent
-set y 0.0
-foreach name {ctrl_decode ctrl_enable} {
-  set y [expr {$y - $rail($name,top)}]
-  box values 0 0 0 0
-  getcell $name child 0 0 parent 0 [u $y]
-  foreach key [array names rail $name,*] {
-    set net [lindex [split $key ,] 1]
-    if {$net in {width top bottom}} { continue }
-    lappend taps($net) [list [expr {$rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
-  }
-  set y [expr {$y + $rail($name,bottom) - 1.0}]
-}
+set y [stack {ctrl_decode ctrl_enable}]
 set ytop 1.5
 set ybot [expr {$y - 0.5}]
 set xright 0.0

@@ -317,3 +317,22 @@ proc fingers {pattern table} {
   foreach c [split $pattern ""] { lappend out [dict get $table $c] }
   return $out
 }
+
+# rows stacked down from y = 0 in the cell being drawn, each net that leaves its row
+# tapped at the row's east end; returns the y under the last row
+proc stack {rows} {
+  global rail taps
+  set y 0.0
+  foreach name $rows {
+    set y [expr {$y - $rail($name,top)}]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent 0 [u $y]
+    foreach key [array names rail $name,*] {
+      set net [lindex [split $key ,] 1]
+      if {$net in {width top bottom}} { continue }
+      lappend taps($net) [list [expr {$rail($name,width) - 0.5}] [expr {$y + $rail($key)}]]
+    }
+    set y [expr {$y + $rail($name,bottom) - 1.0}]
+  }
+  return $y
+}
