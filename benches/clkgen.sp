@@ -10,7 +10,7 @@ rclk sclk clk 100
 vpd spd 0 0
 rpd spd pd 100
 
-xdut clk pd p1 p1d p2 p2d vdd vss clkgen
+xdut clk pd p1 p1d p2 p2d pds vdd vss clkgen
 
 * Phase loads, gate and wire. int1: charge drawn by each net of build/extracted/int1.spice
 * (from `signoff extract signoff/int1.toml int1` on the int1 layout of this branch) when

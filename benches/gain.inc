@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib vdd ibias {ibias}
-xbias ibias ib1 ib2 pd vdd vss bias
+xbias ibias ib1 ib2 pds vdd vss bias
 
 * the reference sits at vcm so that only the input packets move the integrator
 vvcm svcm 0 {vcm}
@@ -41,7 +41,7 @@ rinp sinp vinp 1k
 rinn sinn vinn 1k
 
 * int1 in its place in the modulator, with int2 and the comparator as its load
-xclk clk pd p1 p1d p2 p2d vdd vss clkgen
+xclk clk pd p1 p1d p2 p2d pds vdd vss clkgen
 xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
 xint1 vinp vinn vrefp vrefn vcm p1 p1d p2 p2d sin scm scm4 sref sdp sdn ib1 x1p x1n vdd vss int1
 xint2 x1p x1n vrefp vrefn vcm p1 p1d p2 p2d sdp sdn ib2 x2p x2n vdd vss int2

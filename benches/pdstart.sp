@@ -13,10 +13,10 @@ vhigh shigh 0 {vdd}
 rhigh shigh high 100
 rlow vss low 100
 
-xhigha clka high p1ha p1dha p2ha p2dha vdd vss clkgen
-xlowa clka low p1la p1dla p2la p2dla vdd vss clkgen
-xhighb clkb high p1hb p1dhb p2hb p2dhb vdd vss clkgen
-xlowb clkb low p1lb p1dlb p2lb p2dlb vdd vss clkgen
+xhigha clka high p1ha p1dha p2ha p2dha pdsha vdd vss clkgen
+xlowa clka low p1la p1dla p2la p2dla pdsla vdd vss clkgen
+xhighb clkb high p1hb p1dhb p2hb p2dhb pdshb vdd vss clkgen
+xlowb clkb low p1lb p1dlb p2lb p2dlb pdslb vdd vss clkgen
 
 vptclk ptclk 0 {tclk}
 

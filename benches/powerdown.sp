@@ -18,7 +18,7 @@ vpd spd 0 pwl(0 {vdd}
 + {14.5*tclk - 0.5u} 0 {14.5*tclk - 0.5u + 2n} {vdd})
 rpd spd pd 100
 
-xdut clk pd p1 p1d p2 p2d vdd vss clkgen
+xdut clk pd p1 p1d p2 p2d pds vdd vss clkgen
 
 * the phase loads of benches/clkgen.sp
 cp1 p1 vss 148f

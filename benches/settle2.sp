@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib vdd ibias {ibias}
-xbias ibias ib1 ib2 pd vdd vss bias
+xbias ibias ib1 ib2 pds vdd vss bias
 
 * ib1 returns through a diode like the one at OTA1's input
 xib1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -41,7 +41,7 @@ vpd spd 0 0
 rpd spd pd 100
 
 * int2 in its place in the modulator, with the comparator as its load
-xclk clk pd p1 p1d p2 p2d vdd vss clkgen
+xclk clk pd p1 p1d p2 p2d pds vdd vss clkgen
 xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
 xint2 x1p x1n vrefp vrefn vcm p1 p1d p2 p2d sdp sdn ib2 x2p x2n vdd vss int2
 xcomp x2p x2n p1 dout doutb vdd vss comp

@@ -25,13 +25,15 @@ tightrow clkgen_pd {
   {pfet_01v8 0.42 0.5 VDD pd_sync slave_fb VDD}
   {pfet_01v8 0.42 0.5 slave_fb CLK slave VDD}
   {nfet_01v8 0.42 0.5 slave_fb clkb slave VSS}
+  {pfet_01v8 0.84 0.15 VDD slave PDS VDD}
+  {nfet_01v8 0.42 0.15 VSS slave PDS VSS}
   {nfet_01v8 0.42 0.15 VSS CLK clock1_b VSS}
   {nfet_01v8 0.42 0.15 VSS pd_sync clock1_b VSS}
   {pfet_01v8 1.68 0.15 VDD CLK clock1_s VDD}
   {pfet_01v8 1.68 0.15 clock1_s pd_sync clock1_b VDD}
   {pfet_01v8 0.84 0.15 VDD clock1_b clock2 VDD}
   {nfet_01v8 0.42 0.15 VSS clock1_b clock2 VSS}
-} {VSS VDD CLK PD clock1_b clock2}
+} {VSS VDD CLK PD PDS clock1_b clock2}
 
 # both phases drawn alike from one list, so that their nets see the same wiring
 proc phase {k clock other} {
@@ -104,7 +106,7 @@ foreach net {VDD VSS clock1_b clock2 P1D P2D} {
 set xedge [expr {$xspine + 0.5}]
 
 # ports at the east edge, on each one's lowest tap
-foreach net {CLK PD P1 P1D P2 P2D} {
+foreach net {CLK PD PDS P1 P1D P2 P2D} {
   set t [lindex [lsort -real -index 1 $taps($net)] 0]
   lassign $t x yt
   r metal3 [expr {$x - 0.3}] [expr {$yt - 0.2}] $xedge [expr {$yt + 0.2}]

@@ -26,8 +26,8 @@ array set wiring {
         SIN SIN SCM SCM SCM4 SCM4 SREF SREF SDP SDP SDN SDN IB ib1 OUTP x1p OUTN x1n VDD VDD VSS VSS}
   int2 {INP x1p INN x1n VREFP VREFP VREFN VREFN VCM VCM P1 P1 P1D P1D P2 P2 P2D P2D
         SDP SDP SDN SDN IB ib2 OUTP x2p OUTN x2n VDD VDD VSS VSS}
-  bias {IBIAS IBIAS IB1 ib1 IB2 ib2 PD PD VDD VDD VSS VSS}
-  clkgen {CLK CLK PD PD P1 P1 P1D P1D P2 P2 P2D P2D VDD VDD VSS VSS}
+  bias {IBIAS IBIAS IB1 ib1 IB2 ib2 PD pds VDD VDD VSS VSS}
+  clkgen {CLK CLK PD PD PDS pds P1 P1 P1D P1D P2 P2 P2D P2D VDD VDD VSS VSS}
   ctrl {P1D P1D P2D P2D Q DOUT QB QB TEST1 TEST1 TEST0 TEST0 SIN SIN SCM SCM SCM4 SCM4
         SREF SREF SDP SDP SDN SDN VDD VDD VSS VSS}
 }
@@ -35,7 +35,7 @@ set ports {VINP VINN VREFP VREFN VCM CLK PD TEST1 TEST0 IBIAS DOUT VDD VSS}
 
 # channel trunks on metal4, west to east: the logic's nets, the supplies, the integrator
 # outputs between grounded shields, then the analog inputs and bias lines
-set order {CLK TEST1 TEST0 QB PD DOUT P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN VDD VSS
+set order {CLK TEST1 TEST0 QB PD pds DOUT P1 P1D P2 P2D SIN SCM SCM4 SREF SDP SDN VDD VSS
            shield1 x2n x2p shield2 x1n x1p shield3 ib1 ib2 IBIAS VCM VREFP VREFN VINN VINP}
 set x 0.0
 foreach net $order {

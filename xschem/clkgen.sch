@@ -10,6 +10,7 @@ C {opin.sym} -300 80 0 0 {name=p2 lab=P1}
 C {opin.sym} -300 120 0 0 {name=p3 lab=P1D}
 C {opin.sym} -300 160 0 0 {name=p4 lab=P2}
 C {opin.sym} -300 200 0 0 {name=p5 lab=P2D}
+C {opin.sym} -300 320 0 0 {name=p9 lab=PDS}
 C {iopin.sym} -300 240 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 280 0 0 {name=p7 lab=VSS}
 T {clock input} -40 280 0 0 0.3 0.3 {}
@@ -631,3 +632,21 @@ C {lab_pin.sym} 440 8710 2 0 {name=l270 lab=VSS}
 C {lab_pin.sym} 400 8680 0 0 {name=l271 lab=clock1_b}
 C {lab_pin.sym} 440 8680 2 0 {name=l272 lab=VSS}
 T {minimum, drives one nor input} 510 8670 0 0 0.2 0.2 {}
+T {pd_sync buffered for the bias block} -40 8800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 8900 0 0 {name=MPPDS W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 8870 2 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 20 8930 2 0 {name=l301 lab=PDS}
+C {lab_pin.sym} -20 8900 0 0 {name=l302 lab=slave}
+C {lab_pin.sym} 20 8900 2 0 {name=l303 lab=VDD}
+T {drives bias's pull-down gate and the top-level wire} 90 8890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 8900 0 0 {name=MNPDS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 8870 2 0 {name=l304 lab=PDS}
+C {lab_pin.sym} 440 8930 2 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 400 8900 0 0 {name=l306 lab=slave}
+C {lab_pin.sym} 440 8900 2 0 {name=l307 lab=VSS}
