@@ -16,7 +16,7 @@ set unit {
 }
 set devices {}
 foreach c [split dDDADBDDdp ""] { lappend devices [dict get $unit $c] }
-row bias_row $devices {{IB1 IB2 IBIAS VSS} {PD IBIAS}}
+row bias_row $devices {{IB1 IB2 IBIAS VSS} {PD IBIAS VSS}}
 
 load bias -silent
 box values 0 0 0 0

@@ -1,4 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl.tcl
 drc off
 snap internal
 file mkdir build/layout
@@ -17,9 +16,19 @@ proc gate {phase condition out} {
     [list nfet_01v8 1 0.15 VSS $b $out VSS] \
     [list pfet_01v8 2 0.15 VDD $b $out VDD]]
 }
+# the rails of a row of two gates: supplies next to the devices, then each gate's
+# nand nodes and its output; above, the phase, the conditions and the nand outputs
+proc gaterails {phase c1 o1 c2 o2} {
+  set b1 [string tolower $o1]_b
+  set b2 [string tolower $o2]_b
+  return [list \
+    [list VSS VDD [string tolower $o1]_m $b1 $o1 [string tolower $o2]_m $b2 $o2] \
+    [list $phase $c1 $c2 $b1 $b2]]
+}
 
-# test decode and the sampling-phase enables
-tightrow ctrl_decode [concat {
+# test decode: test1_b, normal = TEST1 nor TEST0, test = not normal, refmode = test1_b
+# nor TEST0
+row ctrl_decode {
   {pfet_01v8 0.84 0.15 VDD TEST1 test1_b VDD}
   {nfet_01v8 0.42 0.15 VSS TEST1 test1_b VSS}
   {nfet_01v8 0.42 0.15 VSS TEST1 normal VSS}
@@ -32,23 +41,25 @@ tightrow ctrl_decode [concat {
   {nfet_01v8 0.42 0.15 VSS TEST0 refmode VSS}
   {pfet_01v8 0.84 0.15 VDD test1_b refmode_s VDD}
   {pfet_01v8 0.84 0.15 refmode_s TEST0 refmode VDD}
-} [gate P1D normal SIN] [gate P1D test SCM] [gate P1D refmode SREF]] {VSS VDD TEST1 TEST0 P1D SIN SCM SREF}
+} {{VSS VDD normal_s refmode_s test1_b normal test refmode} {TEST1 TEST0 normal test1_b}}
 
-# SCM4 and the integrating-phase enables
-tightrow ctrl_enable [concat [gate P1D TEST0 SCM4] [gate P2D Q SDP] [gate P2D QB SDN]] \
-  {VSS VDD TEST0 P1D P2D Q QB SCM4 SDP SDN}
+# the enables, two gates a row
+row ctrl_p1a [concat [gate P1D normal SIN] [gate P1D test SCM]] [gaterails P1D normal SIN test SCM]
+row ctrl_p1b [concat [gate P1D refmode SREF] [gate P1D TEST0 SCM4]] [gaterails P1D refmode SREF TEST0 SCM4]
+row ctrl_p2 [concat [gate P2D Q SDP] [gate P2D QB SDN]] [gaterails P2D Q SDP QB SDN]
 
-# rows stacked, each net that leaves its row tapped at the row's end
+# rows stacked from the top, each rail tapped at its row's east end
+set rows {ctrl_decode ctrl_p1a ctrl_p1b ctrl_p2}
 load ctrl -silent
-set y [stack {ctrl_decode ctrl_enable}]
+set y [stack $rows]
 set ytop 1.5
 set ybot [expr {$y - 0.5}]
 set xright 0.0
-foreach name {ctrl_decode ctrl_enable} { set xright [expr {max($xright, $rail($name,width))}] }
+foreach name $rows { set xright [expr {max($xright, $rail($name,width))}] }
 
-# spines east of the rows for the nets that both rows share
+# metal4 spines east of the rows, one a net that joins rows, west to east
 set xspine [expr {$xright + 1.0}]
-foreach net {VDD VSS TEST0 P1D} {
+foreach net {VDD VSS TEST0 normal test refmode P1D} {
   set lo 1e9
   set hi -1e9
   foreach t $taps($net) {

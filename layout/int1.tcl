@@ -195,16 +195,16 @@ row ota_p [fingers ebmedPQQPNOONd {
   d {pfet_01v8 7.5 2 VDD VDD VDD VDD}
   P {pfet_01v8 7.5 2 mirp mirp VDD VDD} Q {pfet_01v8 7.5 2 OUTP mirp VDD VDD}
   N {pfet_01v8 7.5 2 mirn mirn VDD VDD} O {pfet_01v8 7.5 2 OUTN mirn VDD VDD}
-}] {{vbn mirp OUTP VDD OUTN mirn IB}}
+}] {{vbn mirp OUTP VDD OUTN mirn IB} {VDD IB mirp mirn}}
 row ota_in [fingers dABBAABBAd {
   d {nfet_01v8 30 2 VSS VSS VSS VSS} A {nfet_01v8 30 2 mirp INP tail VSS} B {nfet_01v8 30 2 mirn INN tail VSS}
 }] {{mirp tail mirn VSS} {INP VSS INN}}
 row ota_t [fingers dttBttd {
   d {nfet_01v8 9 7 VSS VSS VSS VSS} t {nfet_01v8 9 7 tail vbn VSS VSS} B {nfet_01v8 6 7 vbn vbn VSS VSS}
-}]
+}] {{VSS tail vbn} {VSS vbn}}
 row ota_c [fingers dpnnpd {
   d {nfet_01v8 9 7 VSS VSS VSS VSS} p {nfet_01v8 9 7 OUTP cmfb VSS VSS} n {nfet_01v8 9 7 OUTN cmfb VSS VSS}
-}]
+}] {{VSS OUTP OUTN} {VSS cmfb}}
 row ota_sw [list \
   [list nfet_01v8 0.42 0.15 p1b P1 VSS VSS] [list nfet_01v8 0.42 0.15 p2b P2 VSS VSS] \
   [list nfet_01v8 0.42 0.15 refresh_lp P2 VSS VSS] [list nfet_01v8 0.42 0.15 refresh_ln P2 VSS VSS] \
@@ -215,7 +215,7 @@ row ota_sw [list \
   [list pfet_01v8 0.42 0.15 refresh_hn p1b OUTN VDD] [list pfet_01v8 0.42 0.15 refresh_ln p1b OUTN VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD] \
   [list pfet_01v8 0.84 0.15 p1b P1 VDD VDD] [list pfet_01v8 0.84 0.15 p2b P2 VDD VDD]] \
-  {{p1b p2b VSS vbn cmfb_top cmfb refresh_lp refresh_hp OUTP VDD OUTN refresh_hn refresh_ln}}
+  {{p1b p2b VSS vbn cmfb_top cmfb refresh_lp refresh_hp OUTP VDD OUTN refresh_hn refresh_ln} {P1 P2 p1b p2b}}
 
 # cmfb capacitors {size top bottom}, each plate dropped on metal4 to a rail below
 set caps {

@@ -159,16 +159,16 @@ row int2_ota_p [fingers ebmedPQQPNOONd {
   d {pfet_01v8 1.25 2 VDD VDD VDD VDD}
   P {pfet_01v8 1.25 2 mirp mirp VDD VDD} Q {pfet_01v8 1.25 2 OUTP mirp VDD VDD}
   N {pfet_01v8 1.25 2 mirn mirn VDD VDD} O {pfet_01v8 1.25 2 OUTN mirn VDD VDD}
-}] {{vbn mirp OUTP IB OUTN mirn VDD}}
+}] {{vbn mirp OUTP IB OUTN mirn VDD} {VDD IB mirp mirn}}
 row int2_ota_in [fingers dABBAd {
   d {nfet_01v8 4 1 VSS VSS VSS VSS} A {nfet_01v8 4 1 mirp INP tail VSS} B {nfet_01v8 4 1 mirn INN tail VSS}
 }] {{mirp tail mirn VSS} {INP VSS INN}}
 row int2_ota_t [fingers dtBd {
   d {nfet_01v8 4 8 VSS VSS VSS VSS} t {nfet_01v8 4 8 tail vbn VSS VSS} B {nfet_01v8 4 8 vbn vbn VSS VSS}
-}]
+}] {{VSS tail vbn} {VSS vbn}}
 row int2_ota_c [fingers dpnd {
   d {nfet_01v8 2 8 VSS VSS VSS VSS} p {nfet_01v8 2 8 OUTP cmfb VSS VSS} n {nfet_01v8 2 8 OUTN cmfb VSS VSS}
-}] {{OUTP VSS OUTN}}
+}] {{OUTP VSS OUTN} {VSS cmfb}}
 # the clock inverters' pmos come first, so that the VDD rail runs the whole length of
 # the cmfb_top rail and parts it from the p2b rail, whose edge would kick it while it floats
 row int2_ota_sw [list \
@@ -181,7 +181,7 @@ row int2_ota_sw [list \
   [list pfet_01v8 0.42 0.15 refresh_hp p1b OUTP VDD] [list pfet_01v8 0.42 0.15 refresh_lp p1b OUTP VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hn p1b OUTN VDD] [list pfet_01v8 0.42 0.15 refresh_ln p1b OUTN VDD] \
   [list pfet_01v8 0.42 0.15 refresh_hp p2b VDD VDD] [list pfet_01v8 0.42 0.15 refresh_hn p2b VDD VDD]] \
-  {{p1b p2b VDD cmfb_top vbn cmfb VSS OUTP OUTN refresh_lp refresh_hp refresh_hn refresh_ln}}
+  {{p1b p2b VDD cmfb_top vbn cmfb VSS OUTP OUTN refresh_lp refresh_hp refresh_hn refresh_ln} {P1 P2 p1b p2b}}
 
 # cmfb capacitors {size c0 c1}, each plate dropped on metal4 to a rail below
 set caps {

@@ -58,38 +58,74 @@ proc device {model w l} {
   return $name
 }
 
-# a row of devices {model w l left gate right body}, every terminal on its own
-# net's rail: sources, drains and bodies below, gates above; order, if given,
-# sets the lower and upper rails from the devices outwards
-proc row {name devices {order {}}} {
-  global rail half
+# a row of devices {model w l left gate right body}, abutted from x = 0, every terminal
+# on its own net's rail: sources, drains and bodies below, gates above. order is
+# {bottom top}, each side's rails from the devices outwards, and names every net of its
+# side once; "." keeps a track free for a shield. Options, as a dict:
+#   partner {A B B A}: a tap of A runs on past its own rail to B's rail where that lies
+#     farther out, so that the two nets of a pair get the same taps and crossings
+#   rejoin 1: the first net joined past the last device is joined once more after the
+#     others, so that the last column of a pair has the same neighbours as the first
+# Sets rail(NAME,net) (its bottom rail where it has one), rail(NAME,width|top|bottom),
+# track(NAME,net,b|t) for every rail, spare(NAME) for the free tracks, and rowx(NAME),
+# rowspan(NAME) for the devices' x centres and their span.
+proc row {name devices order {options {}}} {
+  global rail half track spare rowx rowspan
+  set partner [expr {[dict exists $options partner] ? [dict get $options partner] : {}}]
+  set rejoin [expr {[dict exists $options rejoin] && [dict get $options rejoin]}]
+  if {[llength $order] != 2} { error "row $name: the order is {bottom top}" }
+  lassign $order bottom top
+  foreach side {bottom top} {
+    set seen {}
+    foreach net [set $side] {
+      if {$net ne "." && $net in $seen} { error "row $name: $net twice in the $side order" }
+      lappend seen $net
+    }
+  }
+  foreach d $devices {
+    lassign $d model w l left gate right body
+    foreach net [list $left $right $body] {
+      if {$net ni $bottom} { error "row $name: the bottom order does not name $net" }
+      set used($net,b) 1
+    }
+    if {$gate ni $top} { error "row $name: the top order does not name $gate" }
+    set used($gate,t) 1
+  }
+  foreach net $bottom { if {$net ne "." && ![info exists used($net,b)]} { error "row $name: no device has $net below" } }
+  foreach net $top { if {$net ne "." && ![info exists used($net,t)]} { error "row $name: no device has $net as a gate" } }
+
   set cells {}
   foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
   load $name -silent
 
-  lassign $order bottom top
-  foreach d $devices {
-    lassign $d model w l left gate right body
-    foreach net [list $left $right $body] { if {[lsearch $bottom $net] < 0} { lappend bottom $net } }
-    if {[lsearch $top $gate] < 0} { lappend top $gate }
-  }
   set height 0
   foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
+  set spare($name) {}
   set i 0
-  foreach net $bottom { set y($net,b) [expr {-1.4 - 0.8 * $i}]; incr i }
+  foreach net $bottom {
+    set yr [expr {-1.4 - 0.8 * $i}]
+    if {$net eq "."} { lappend spare($name) $yr } else { set y($net,b) $yr }
+    incr i
+  }
   set i 0
-  foreach net $top { set y($net,t) [expr {$height + 1.6 + 0.8 * $i}]; incr i }
+  foreach net $top {
+    set yr [expr {$height + 1.6 + 0.8 * $i}]
+    if {$net eq "."} { lappend spare($name) $yr } else { set y($net,t) $yr }
+    incr i
+  }
 
   # place, then drop each terminal onto its rail
   set x 0.0
   set last ""
   set wells {}
+  set rowx($name) {}
   foreach d $devices cell $cells {
     lassign $d model w l left gate right body
     set type [string index $model 0]
     lassign $half($cell) hx hy
     if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
     set xc [expr {$x + $hx}]
+    lappend rowx($name) $xc
     set yc [expr {$w / 2.0}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [u $xc] [u $yc]
@@ -97,21 +133,26 @@ proc row {name devices {order {}}} {
 
     set sd [expr {$l / 2.0 + 0.145}]
     foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
+      set yend $y($net,b)
+      if {[dict exists $partner $net]} { set yend [expr {min($yend, $y([dict get $partner $net],b))}] }
       via1 $xt 0.16
-      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$y($net,b) - 0.2}]
+      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$yend - 0.2}]
       via2 $xt $y($net,b)
       lappend from($net,b) $xt
     }
     r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
     r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
     via1 $xc [expr {$w + 0.33}]
-    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$y($gate,t) + 0.2}]
+    set yend $y($gate,t)
+    if {[dict exists $partner $gate]} { set yend [expr {max($yend, $y([dict get $partner $gate],t))}] }
+    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$yend + 0.2}]
     via2 $xc $y($gate,t)
     lappend from($gate,t) $xc
 
     set x [expr {$xc + $hx}]
     set last $type
   }
+  set rowspan($name) $x
 
   # one well over each group of pmos
   foreach b $wells { r nwell {*}$b }
@@ -121,15 +162,16 @@ proc row {name devices {order {}}} {
     if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
   }
 
-  # nets on both sides are joined past the last device
+  # nets on both sides are joined past the last device, in the top order
   set x [expr {$x + 0.8}]
-  foreach net $top {
-    if {[info exists y($net,b)]} {
-      via2 $x $y($net,b)
-      via2 $x $y($net,t)
-      r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
-      set x [expr {$x + 0.7}]
-    }
+  set joins {}
+  foreach net $top { if {[info exists y($net,b)] && [info exists y($net,t)]} { lappend joins $net } }
+  if {$rejoin && [llength $joins] > 1} { lappend joins [lindex $joins 0] }
+  foreach net $joins {
+    via2 $x $y($net,b)
+    via2 $x $y($net,t)
+    r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
+    set x [expr {$x + 0.7}]
   }
   set width [expr {$x + 0.3}]
   foreach key [array names y] {
@@ -138,6 +180,7 @@ proc row {name devices {order {}}} {
 
   foreach key [array names y] {
     lassign [split $key ,] net side
+    set track($name,$net,$side) $y($key)
     if {$side eq "b" || ![info exists y($net,b)]} { set rail($name,$net) $y($key) }
   }
   set rail($name,width) [expr {$width + 0.5}]
@@ -151,7 +194,8 @@ proc swcell {name pw nw iw} {
     [list nfet_01v8_lvt $nw 0.15 A EN B VSS] \
     [list nfet_01v8 0.42 0.15 VSS EN ENB VSS] \
     [list pfet_01v8 $iw 0.15 ENB EN VDD VDD] \
-    [list pfet_01v8_lvt $pw 0.35 B ENB A VDD]]
+    [list pfet_01v8_lvt $pw 0.35 B ENB A VDD]] \
+    {{A B VSS ENB VDD} {EN ENB}}
 }
 
 # one mim capacitor in its own cell, drawn by the kit's generator
@@ -167,137 +211,6 @@ proc pin {net x y} {
   label $net c metal3
 }
 
-
-# as row, with rails only as long as they need to be: a net that stays in the row
-# spans its own taps and joins its two sides in a column after its last device,
-# rails that don't overlap share a track, and the nets in keep run to the row's end
-# for the level above
-proc tightrow {name devices keep} {
-  global rail half
-  set cells {}
-  foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
-  load $name -silent
-
-  # last device on each net
-  set i 0
-  foreach d $devices {
-    lassign $d model w l left gate right body
-    foreach net [list $left $gate $right $body] { set final($net) $i }
-    incr i
-  }
-  set height 0
-  foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
-
-  # places and taps
-  set x 0.0
-  set last ""
-  set i 0
-  set places {}
-  set joins {}
-  foreach d $devices cell $cells {
-    lassign $d model w l left gate right body
-    set type [string index $model 0]
-    lassign $half($cell) hx hy
-    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
-    set xc [expr {$x + $hx}]
-    lappend places $xc
-    set sd [expr {$l / 2.0 + 0.145}]
-    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
-      lappend from($net,b) $xt
-    }
-    lappend from($gate,t) $xc
-    set x [expr {$xc + $hx}]
-    set last $type
-    foreach net [lsort -unique [list $left $gate $right $body]] {
-      if {$final($net) == $i && $net ni $keep && [info exists from($net,b)] && [info exists from($net,t)]} {
-        set x [expr {$x + 0.6}]
-        lappend joins [list $net $x]
-        lappend from($net,b) $x
-        lappend from($net,t) $x
-        set x [expr {$x + 0.2}]
-      }
-    }
-    incr i
-  }
-  set x [expr {$x + 0.8}]
-  foreach net $keep {
-    if {[info exists from($net,b)] && [info exists from($net,t)]} {
-      lappend joins [list $net $x]
-      lappend from($net,b) $x
-      lappend from($net,t) $x
-      set x [expr {$x + 0.7}]
-    }
-  }
-  set width [expr {$x + 0.3}]
-
-  # tracks, kept nets first, then the rest from the left
-  foreach side {b t} {
-    set spans {}
-    foreach key [array names from *,$side] {
-      set net [lindex [split $key ,] 0]
-      set lo [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}]
-      set hi [expr {$net in $keep ? $width : [tcl::mathfunc::max {*}$from($key)] + 0.3}]
-      lappend spans [list $net $lo $hi [expr {$net in $keep ? 0 : 1}]]
-    }
-    set ends {}
-    foreach s [lsort -real -index 1 [lsort -integer -index 3 $spans]] {
-      lassign $s net lo hi
-      set k 0
-      while {$k < [llength $ends] && [lindex $ends $k] > $lo - 0.3} { incr k }
-      if {$k == [llength $ends]} { lappend ends $hi } else { lset ends $k $hi }
-      set track($net,$side) $k
-      set extent($net,$side) [list $lo $hi]
-    }
-    set count($side) [llength $ends]
-  }
-  foreach key [array names track *,b] { set y($key) [expr {-1.4 - 0.8 * $track($key)}] }
-  foreach key [array names track *,t] { set y($key) [expr {$height + 1.6 + 0.8 * $track($key)}] }
-
-  # devices, each terminal dropped onto its rail
-  set wells {}
-  foreach d $devices cell $cells xc $places {
-    lassign $d model w l left gate right body
-    lassign $half($cell) hx hy
-    set yc [expr {$w / 2.0}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $xc] [u $yc]
-    if {[string index $model 0] eq "p"} { lappend wells [list [expr {$xc - $hx - 0.3}] [expr {$yc - $hy - 0.3}] [expr {$xc + $hx + 0.3}] [expr {$yc + $hy + 0.3}]] }
-    set sd [expr {$l / 2.0 + 0.145}]
-    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
-      via1 $xt 0.16
-      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$y($net,b) - 0.2}]
-      via2 $xt $y($net,b)
-    }
-    r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
-    r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
-    via1 $xc [expr {$w + 0.33}]
-    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$y($gate,t) + 0.2}]
-    via2 $xc $y($gate,t)
-  }
-  foreach b $wells { r nwell {*}$b }
-  for {set i 1} {$i < [llength $wells]} {incr i} {
-    lassign [lindex $wells [expr {$i - 1}]] ax1 ay1 ax2 ay2
-    lassign [lindex $wells $i] bx1 by1 bx2 by2
-    if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
-  }
-  foreach j $joins {
-    lassign $j net xj
-    via2 $xj $y($net,b)
-    via2 $xj $y($net,t)
-    r metal2 [expr {$xj - 0.14}] $y($net,b) [expr {$xj + 0.14}] $y($net,t)
-  }
-  foreach key [array names extent] {
-    lassign $extent($key) lo hi
-    r metal3 $lo [expr {$y($key) - 0.2}] $hi [expr {$y($key) + 0.2}]
-  }
-
-  foreach net $keep {
-    if {[info exists y($net,b)]} { set rail($name,$net) $y($net,b) } elseif {[info exists y($net,t)]} { set rail($name,$net) $y($net,t) }
-  }
-  set rail($name,width) [expr {$width + 0.5}]
-  set rail($name,top) [expr {$height + 1.2 + 0.8 * $count(t)}]
-  set rail($name,bottom) [expr {-1.0 - 0.8 * $count(b)}]
-}
 
 # switch terminals dropped on metal4 to their buses, at the cell's east end
 proc hook {cell x0 y0 pins} {
