@@ -1,150 +1,44 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comp.tcl
 drc off
 snap internal
 file mkdir build/layout
 
 source layout/lib.tcl
 
-# the input pair and both cross-coupled pairs are split in two fingers each and drawn
+# The input pair and both cross-coupled pairs are split in two fingers each and drawn
 # ABBA between end dummies, every device in one orientation, in rows about the centre
-# line. the two nets of a pair get equal wiring by construction: their rails run the
-# same length between supply rails, every tap of a pair runs down to the farther of
-# its two rails, and whatever leaves the core does so at mirror positions. 0.5 fF
-# more on DP alone already turns a 1 mV decision around.
-
-# x centres of a row's devices and the row's span, by the placement rule of row
-proc centres {devices} {
-  global half
-  set x 0.0
-  set last ""
-  set places {}
-  foreach d $devices {
-    lassign $d model w l
-    set type [string index $model 0]
-    lassign $half([device $model $w $l]) hx hy
-    if {$last ne ""} { set x [expr {$x + ($type eq $last ? 1.0 : 2.2)}] }
-    lappend places [expr {$x + $hx}]
-    set x [expr {$x + 2.0 * $hx}]
-    set last $type
-  }
-  return [list $places $x]
-}
-
-# as row, for the core: the order lists hold every net, a "." keeps a track free for
-# a shield, each rail's height is kept, and the taps of a pair run on past their own
-# rail to the partner's rail when that is farther, so that both nets of a pair get the
-# same tap lengths and crossings
+# line. The taps of a pair run on to its partner's rail where that lies farther out, the
+# rails of a pair run the same length, and whatever leaves the core does so at mirror
+# positions, so that the two nets of a pair get equal wiring.
 set partner {DP DN DN DP LP LN LN LP INP INN INN INP}
-proc pairrow {name devices order} {
-  global rail half track spare partner
-  set cells {}
-  foreach d $devices { lappend cells [device {*}[lrange $d 0 2]] }
-  load $name -silent
-
-  lassign $order bottom top
-  set height 0
-  foreach d $devices { set height [expr {max($height, [lindex $d 1])}] }
-  set spare($name) {}
-  set i 0
-  foreach net $bottom {
-    set yb [expr {-1.4 - 0.8 * $i}]
-    if {$net eq "."} { lappend spare($name) $yb } else { set y($net,b) $yb }
-    incr i
-  }
-  set i 0
-  foreach net $top {
-    set yt [expr {$height + 1.6 + 0.8 * $i}]
-    if {$net eq "."} { lappend spare($name) $yt } else { set y($net,t) $yt }
-    incr i
-  }
-  foreach key [array names y] { set track($name,$key) $y($key) }
-
-  lassign [centres $devices] places
-  set wells {}
-  foreach d $devices cell $cells xc $places {
-    lassign $d model w l left gate right body
-    lassign $half($cell) hx hy
-    set yc [expr {$w / 2.0}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $xc] [u $yc]
-    if {[string index $model 0] eq "p"} { lappend wells [list [expr {$xc - $hx - 0.3}] [expr {$yc - $hy - 0.3}] [expr {$xc + $hx + 0.3}] [expr {$yc + $hy + 0.3}]] }
-
-    set sd [expr {$l / 2.0 + 0.145}]
-    foreach {xt net} [list [expr {$xc - $sd}] $left [expr {$xc + $sd}] $right [expr {$xc - $hx}] $body] {
-      set yend $y($net,b)
-      if {[dict exists $partner $net]} { set yend [expr {min($yend, $y([dict get $partner $net],b))}] }
-      via1 $xt 0.16
-      r metal2 [expr {$xt - 0.13}] 0.32 [expr {$xt + 0.13}] [expr {$yend - 0.2}]
-      via2 $xt $y($net,b)
-      lappend from($net,b) $xt
-    }
-    r metal1 [expr {$xc - 0.145}] -0.5 [expr {$xc + 0.145}] -0.17
-    r metal1 [expr {$xc - 0.145}] [expr {$w + 0.17}] [expr {$xc + 0.145}] [expr {$w + 0.49}]
-    via1 $xc [expr {$w + 0.33}]
-    set yend $y($gate,t)
-    if {[dict exists $partner $gate]} { set yend [expr {max($yend, $y([dict get $partner $gate],t))}] }
-    r metal2 [expr {$xc - 0.13}] [expr {$w + 0.33}] [expr {$xc + 0.13}] [expr {$yend + 0.2}]
-    via2 $xc $y($gate,t)
-    lappend from($gate,t) $xc
-    set x [expr {$xc + $hx}]
-  }
-  foreach b $wells { r nwell {*}$b }
-  for {set i 1} {$i < [llength $wells]} {incr i} {
-    lassign [lindex $wells [expr {$i - 1}]] ax1 ay1 ax2 ay2
-    lassign [lindex $wells $i] bx1 by1 bx2 by2
-    if {$bx1 - $ax2 < 1.5} { r nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}] }
-  }
-
-  # nets on both sides are joined past the last device, the supply once more after
-  # the others, so that the last column of a pair has the same neighbours as the first
-  set x [expr {$x + 0.8}]
-  set joins {}
-  foreach net $top {
-    if {[info exists y($net,b)] && [info exists y($net,t)]} { lappend joins $net }
-  }
-  if {[llength $joins] > 1} { lappend joins [lindex $joins 0] }
-  foreach net $joins {
-    via2 $x $y($net,b)
-    via2 $x $y($net,t)
-    r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
-    set x [expr {$x + 0.7}]
-  }
-  set width [expr {$x + 0.3}]
-  foreach key [array names y] {
-    r metal3 [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}] [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}]
-  }
-  set rail($name,width) [expr {$width + 0.5}]
-  set rail($name,top) [expr {$height + 1.2 + 0.8 * [llength $top]}]
-  set rail($name,bottom) [expr {-1.0 - 0.8 * [llength $bottom]}]
-}
+set pairs [list partner $partner rejoin 1]
 
 # input pair, halves of MINP (A) and MINN (B)
 set dummy {nfet_01v8 2 0.5 VSS VSS VSS VSS}
 set a {nfet_01v8 2 0.5 TAIL INP DP VSS}
 set b {nfet_01v8 2 0.5 TAIL INN DN VSS}
 set devices(comp_in) [list $dummy $a $b $b $a $dummy]
-pairrow comp_in $devices(comp_in) {{VSS DP DN . TAIL} {VSS INP INN .}}
+row comp_in $devices(comp_in) {{VSS DP DN . TAIL} {VSS INP INN .}} $pairs
 
 # nmos latch pair
 set dummy {nfet_01v8 0.5 0.15 VSS VSS VSS VSS}
 set a {nfet_01v8 0.5 0.15 DP LN LP VSS}
 set b {nfet_01v8 0.5 0.15 DN LP LN VSS}
 set devices(comp_latn) [list $dummy $a $b $b $a $dummy]
-pairrow comp_latn $devices(comp_latn) {{VSS DP DN . LP LN .} {VSS LN LP .}}
+row comp_latn $devices(comp_latn) {{VSS DP DN . LP LN .} {VSS LN LP .}} $pairs
 
 # pmos latch pair
 set dummy {pfet_01v8 0.5 0.15 VDD VDD VDD VDD}
 set a {pfet_01v8 0.5 0.15 VDD LN LP VDD}
 set b {pfet_01v8 0.5 0.15 VDD LP LN VDD}
 set devices(comp_latp) [list $dummy $a $b $b $a $dummy]
-pairrow comp_latp $devices(comp_latp) {{VDD LP LN .} {VDD LN LP .}}
+row comp_latp $devices(comp_latp) {{VDD LP LN .} {VDD LN LP .}} $pairs
 
 # resets of both pairs, in a row of their own so that the pair rows stay narrow
 set devices(comp_rst) {
   {pfet_01v8 0.42 0.15 VDD rst DP VDD} {pfet_01v8 0.42 0.15 VDD rst LP VDD}
   {pfet_01v8 0.42 0.15 VDD rst LN VDD} {pfet_01v8 0.42 0.15 VDD rst DN VDD}
 }
-pairrow comp_rst $devices(comp_rst) {{VDD LP LN . DP DN .} {rst}}
+row comp_rst $devices(comp_rst) {{VDD LP LN . DP DN .} {rst}} $pairs
 
 set core {comp_in comp_latn comp_latp comp_rst}
 
@@ -235,8 +129,7 @@ set right 0.0
 foreach name $core {
   if {$name ne "comp_in"} { set y [expr {$y + $rail($prev,top) + 1.5 - $rail($name,bottom)}] }
   set yrow($name) $y
-  lassign [centres $devices($name)] places span
-  set xrow($name) [expr {-$span / 2.0}]
+  set xrow($name) [expr {-$rowspan($name) / 2.0}]
   box values 0 0 0 0
   getcell $name child 0 0 parent [u $xrow($name)] [u $y]
   set right [expr {max($right, $xrow($name) + $rail($name,width))}]
@@ -442,20 +335,21 @@ foreach key [array names spans] {
   r metal4 [expr {$x - 0.2}] [expr {$lo2 - 0.2}] [expr {$x + 0.2}] [expr {$hi2 + 0.2}]
 }
 
-# ports: INP, Q on the east edge, INN, QB at mirror positions on the west side and
-# wired on to the west edge, CLK, VDD and VSS on the west edge
+# ports: INP and Q on the east edge, INN and QB at mirror positions on the west side and
+# wired on to the west edge; CLK, VDD and VSS on the east edge, which faces the level
+# above's wiring
 r metal3 [at INP] [expr {$yt(in) - 0.2}] $xedge [expr {$yt(in) + 0.2}]
 r metal3 $xedgewest [expr {$yt(in) - 0.2}] [at INN] [expr {$yt(in) + 0.2}]
 r metal3 [expr {$xeast + $sx(Q)}] [expr {$yt(out) - 0.2}] $xedge [expr {$yt(out) + 0.2}]
 r metal3 $xedgewest [expr {$yt(out) - 0.2}] [expr {$xwest + $sx(Q)}] [expr {$yt(out) + 0.2}]
-r metal3 $xedgewest [expr {$yc(CLK) - 0.2}] [expr {$xclk + 1.0}] [expr {$yc(CLK) + 0.2}]
+r metal3 [expr {$clkright - 1.0}] [expr {$yc(CLK) - 0.2}] $xedge [expr {$yc(CLK) + 0.2}]
 pin INP [expr {$xedge - 0.2}] $yt(in)
 pin INN [expr {-$xedge + 0.2}] $yt(in)
 pin Q [expr {$xedge - 0.2}] $yt(out)
 pin QB [expr {-$xedge + 0.2}] $yt(out)
-pin CLK [expr {$xedgewest + 0.2}] $yc(CLK)
-pin VSS [expr {$xedgewest + 0.2}] $yvsstop
-pin VDD [expr {$xedgewest + 0.2}] $yvdd
+pin CLK [expr {$xedge - 0.2}] $yc(CLK)
+pin VSS [expr {$xedge - 0.2}] $yvsstop
+pin VDD [expr {$xedge - 0.2}] $yvdd
 
 select top cell
 puts "comp size: [box size]"
