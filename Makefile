@@ -72,6 +72,10 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 
 build/layout/revsd.gds: $(BLOCKS:%=build/layout/%.gds)
 
+# the top level's script writes its LEF abstract beside its GDS
+build/layout/revsd.lef: build/layout/revsd.gds
+	@test -s $@
+
 layout: netlist gds venv
 	signoff run signoff/int1.toml
 
