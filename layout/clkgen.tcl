@@ -26,7 +26,8 @@ row clkgen_master {
   {pfet_01v8 1.68 0.15 clock1_s pd_sync clock1_b VDD}
   {pfet_01v8 0.84 0.15 VDD clock1_b clock2 VDD}
   {nfet_01v8 0.42 0.15 VSS clock1_b clock2 VSS}
-} {{VSS VDD PD clkb master master_b master_fb clock1_s clock1_b clock2} {CLK clkb master master_b pd_sync clock1_b}}
+} {{VSS VDD PD clkb master master_b master_fb clock1_s clock1_b clock2} {CLK clkb master master_b pd_sync clock1_b}} \
+  {inner {master master_fb clock1_s}}
 
 row clkgen_slave {
   {nfet_01v8 0.42 0.5 master_b CLK slave VSS}
@@ -39,9 +40,10 @@ row clkgen_slave {
   {nfet_01v8 0.42 0.5 slave_fb clkb slave VSS}
   {pfet_01v8 0.84 0.15 VDD slave PDS VDD}
   {nfet_01v8 0.42 0.15 VSS slave PDS VSS}
-} {{VSS VDD master_b slave pd_sync slave_fb PDS} {CLK clkb slave pd_sync}}
+} {{VSS VDD master_b slave pd_sync slave_fb PDS} {CLK clkb slave pd_sync}} {inner {slave slave_fb}}
 
-# both phases drawn alike from one list
+# both phases drawn alike from one list; the rails of the nets inside a row end at their
+# last tap, so that the delay chains carry no more wire than they need
 proc phase {k clock other} {
   set out [expr {$k == 1 ? "P1" : "P2"}]
   set map [list # $k CLOCK $clock OTHER $other OUTD ${out}D OUT $out]
@@ -73,8 +75,10 @@ proc phase {k clock other} {
     {nfet_01v8 1 0.15 VSS bd# OUTD VSS}
     {pfet_01v8 2 0.15 VDD bd# OUTD VDD}
   } { lappend b [string map $map $d] }
-  row clkgen_phase${k}a $a [string map $map {{VSS VDD g#_s g# s# f# b# OUT} {CLOCK OTHER g# s# f# b#}}]
-  row clkgen_phase${k}b $b [string map $map {{VSS VDD sd# fd# bd# OUTD} {OUT sd# fd# bd#}}]
+  row clkgen_phase${k}a $a [string map $map {{VSS VDD g#_s g# s# f# b# OUT} {CLOCK OTHER g# s# f# b#}}] \
+    [string map $map {inner {g#_s g# s# f# b#}}]
+  row clkgen_phase${k}b $b [string map $map {{VSS VDD sd# fd# bd# OUTD} {OUT sd# fd# bd#}}] \
+    [string map $map {inner {sd# fd# bd#}}]
 }
 phase 1 clock1_b P2D
 phase 2 clock2 P1D

@@ -25,6 +25,11 @@ proc gaterails {phase c1 o1 c2 o2} {
     [list VSS VDD [string tolower $o1]_m $b1 $o1 [string tolower $o2]_m $b2 $o2] \
     [list $phase $c1 $c2 $b1 $b2]]
 }
+proc inner {o1 o2} {
+  set out {}
+  foreach o [list $o1 $o2] { lappend out [string tolower $o]_b [string tolower $o]_m }
+  return [list inner $out]
+}
 
 # test decode: test1_b, normal = TEST1 nor TEST0, test = not normal, refmode = test1_b
 # nor TEST0
@@ -41,12 +46,13 @@ row ctrl_decode {
   {nfet_01v8 0.42 0.15 VSS TEST0 refmode VSS}
   {pfet_01v8 0.84 0.15 VDD test1_b refmode_s VDD}
   {pfet_01v8 0.84 0.15 refmode_s TEST0 refmode VDD}
-} {{VSS VDD normal_s refmode_s test1_b normal test refmode} {TEST1 TEST0 normal test1_b}}
+} {{VSS VDD normal_s refmode_s test1_b normal test refmode} {TEST1 TEST0 normal test1_b}} \
+  {inner {normal_s refmode_s test1_b}}
 
 # the enables, two gates a row
-row ctrl_p1a [concat [gate P1D normal SIN] [gate P1D test SCM]] [gaterails P1D normal SIN test SCM]
-row ctrl_p1b [concat [gate P1D refmode SREF] [gate P1D TEST0 SCM4]] [gaterails P1D refmode SREF TEST0 SCM4]
-row ctrl_p2 [concat [gate P2D Q SDP] [gate P2D QB SDN]] [gaterails P2D Q SDP QB SDN]
+row ctrl_p1a [concat [gate P1D normal SIN] [gate P1D test SCM]] [gaterails P1D normal SIN test SCM] [inner SIN SCM]
+row ctrl_p1b [concat [gate P1D refmode SREF] [gate P1D TEST0 SCM4]] [gaterails P1D refmode SREF TEST0 SCM4] [inner SREF SCM4]
+row ctrl_p2 [concat [gate P2D Q SDP] [gate P2D QB SDN]] [gaterails P2D Q SDP QB SDN] [inner SDP SDN]
 
 # rows stacked from the top, each rail tapped at its row's east end
 set rows {ctrl_decode ctrl_p1a ctrl_p1b ctrl_p2}

@@ -66,6 +66,8 @@ proc device {model w l} {
 #     farther out, so that the two nets of a pair get the same taps and crossings
 #   rejoin 1: the first net joined past the last device is joined once more after the
 #     others, so that the last column of a pair has the same neighbours as the first
+#   inner {a b}: nets that stay in the row; their rails span their own taps only, and
+#     one on both sides is joined in a column right after the last device it touches
 # Sets rail(NAME,net) (its bottom rail where it has one), rail(NAME,width|top|bottom),
 # track(NAME,net,b|t) for every rail, spare(NAME) for the free tracks, and rowx(NAME),
 # rowspan(NAME) for the devices' x centres and their span.
@@ -73,6 +75,7 @@ proc row {name devices order {options {}}} {
   global rail half track spare rowx rowspan
   set partner [expr {[dict exists $options partner] ? [dict get $options partner] : {}}]
   set rejoin [expr {[dict exists $options rejoin] && [dict get $options rejoin]}]
+  set inner [expr {[dict exists $options inner] ? [dict get $options inner] : {}}]
   if {[llength $order] != 2} { error "row $name: the order is {bottom top}" }
   lassign $order bottom top
   foreach side {bottom top} {
@@ -92,6 +95,12 @@ proc row {name devices order {options {}}} {
     set used($gate,t) 1
   }
   foreach net $bottom { if {$net ne "." && ![info exists used($net,b)]} { error "row $name: no device has $net below" } }
+  foreach net $inner { if {$net ni $bottom && $net ni $top} { error "row $name: inner net $net is in neither order" } }
+  set i 0
+  foreach d $devices {
+    foreach net [lrange $d 3 6] { set final($net) $i }
+    incr i
+  }
   foreach net $top { if {$net ne "." && ![info exists used($net,t)]} { error "row $name: no device has $net as a gate" } }
 
   set cells {}
@@ -119,6 +128,7 @@ proc row {name devices order {options {}}} {
   set last ""
   set wells {}
   set rowx($name) {}
+  set i 0
   foreach d $devices cell $cells {
     lassign $d model w l left gate right body
     set type [string index $model 0]
@@ -151,6 +161,20 @@ proc row {name devices order {options {}}} {
 
     set x [expr {$xc + $hx}]
     set last $type
+
+    # inner nets on both sides that end here are joined in a column of their own
+    foreach net [lsort -unique [lrange $d 3 6]] {
+      if {$net in $inner && $final($net) == $i && [info exists y($net,b)] && [info exists y($net,t)]} {
+        set x [expr {$x + 0.6}]
+        via2 $x $y($net,b)
+        via2 $x $y($net,t)
+        r metal2 [expr {$x - 0.14}] $y($net,b) [expr {$x + 0.14}] $y($net,t)
+        lappend from($net,b) $x
+        lappend from($net,t) $x
+        set x [expr {$x + 0.2}]
+      }
+    }
+    incr i
   }
   set rowspan($name) $x
 
@@ -165,7 +189,7 @@ proc row {name devices order {options {}}} {
   # nets on both sides are joined past the last device, in the top order
   set x [expr {$x + 0.8}]
   set joins {}
-  foreach net $top { if {[info exists y($net,b)] && [info exists y($net,t)]} { lappend joins $net } }
+  foreach net $top { if {$net ni $inner && [info exists y($net,b)] && [info exists y($net,t)]} { lappend joins $net } }
   if {$rejoin && [llength $joins] > 1} { lappend joins [lindex $joins 0] }
   foreach net $joins {
     via2 $x $y($net,b)
@@ -175,12 +199,15 @@ proc row {name devices order {options {}}} {
   }
   set width [expr {$x + 0.3}]
   foreach key [array names y] {
-    r metal3 [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}] [expr {$y($key) - 0.2}] $width [expr {$y($key) + 0.2}]
+    set net [lindex [split $key ,] 0]
+    set end [expr {$net in $inner ? [tcl::mathfunc::max {*}$from($key)] + 0.3 : $width}]
+    r metal3 [expr {[tcl::mathfunc::min {*}$from($key)] - 0.3}] [expr {$y($key) - 0.2}] $end [expr {$y($key) + 0.2}]
   }
 
   foreach key [array names y] {
     lassign [split $key ,] net side
     set track($name,$net,$side) $y($key)
+    if {$net in $inner} { continue }
     if {$side eq "b" || ![info exists y($net,b)]} { set rail($name,$net) $y($key) }
   }
   set rail($name,width) [expr {$width + 0.5}]
