@@ -4,11 +4,7 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# Three bands of two rows each, the west row drawn as is and the east row mirrored, so
-# that both rows end their rails on the spine column between them: the clock inverter,
-# the master latch and the clock gating | the slave latch and PDS; then each phase, its
-# nor, delay stage and driver | the delay stage and driver of its delayed phase.
-
+# clock inverter, master latch and the clock gated by pd_sync into clock1_b and clock2
 row clkgen_master {
   {pfet_01v8 0.84 0.15 VDD CLK clkb VDD}
   {nfet_01v8 0.42 0.15 VSS CLK clkb VSS}
@@ -29,6 +25,7 @@ row clkgen_master {
 } {{VSS VDD PD clkb master master_b master_fb clock1_s clock1_b clock2} {CLK clkb master master_b pd_sync clock1_b}} \
   {inner {master master_fb clock1_s}}
 
+# slave latch, whose output is pd_sync, and PDS = not slave
 row clkgen_slave {
   {nfet_01v8 0.42 0.5 master_b CLK slave VSS}
   {pfet_01v8 0.42 0.5 master_b clkb slave VDD}
@@ -83,6 +80,8 @@ proc phase {k clock other} {
 phase 1 clock1_b P2D
 phase 2 clock2 P1D
 
+# three bands of two rows, the west row drawn as is and the east row mirrored, so that
+# both end their rails on the spine column between them
 set bands {{clkgen_master clkgen_slave} {clkgen_phase1a clkgen_phase1b} {clkgen_phase2a clkgen_phase2b}}
 
 # spine column, west to east. Where a west row's rail and an east row's rail share a

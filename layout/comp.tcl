@@ -4,11 +4,9 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# The input pair and both cross-coupled pairs are split in two fingers each and drawn
-# ABBA between end dummies, every device in one orientation, in rows about the centre
-# line. The taps of a pair run on to its partner's rail where that lies farther out, the
-# rails of a pair run the same length, and whatever leaves the core does so at mirror
-# positions, so that the two nets of a pair get equal wiring.
+# the core's rows: the taps of a pair run on to the partner's rail where that lies
+# farther out, and the first join is made once more after the others, so that both nets
+# of a pair see the same taps, crossings and neighbours
 set partner {DP DN DN DP LP LN LN LP INP INN INN INP}
 set pairs [list partner $partner rejoin 1]
 
