@@ -260,6 +260,17 @@ Clock generator rails slowed the phases
    to 14.6 ns and the current to 0.77 µA at typical, and P2D stays high for at least
    1.924 µs.
 
+   ``tightrow`` has since gone (R41): letting rails share a track is a track assignment,
+   and the scripts now name every track. ``row`` keeps only the short rails: a net that
+   the script names ``inner`` has rails over its own taps and is joined right after its
+   last device. clkgen is three bands of two rows, the east row of each mirrored, about one
+   spine column, 6,755 µm² against 4,948 µm² packed. With every rail to the row's end it
+   extracted 519 fF and its shortest P1 pulse was 1.902 µs at ss_1v62_m20; with the inner
+   rails short it extracts 445 fF, the shortest P1 and P2D pulses are 1.913 and 1.915 µs,
+   the non-overlap 13.7 to 19.1 ns and the current 0.77 µA at typical and 1.98 µA at
+   ff_1v98_85, as before. ctrl, four rows of at most two gates under one spine column,
+   extracts 248 fF against 316 fF packed.
+
 Magic exits 0 after a script error
    The Makefile deletes the GDS before the script runs and fails unless it comes back.
 
@@ -363,6 +374,21 @@ Via cuts missing in the top level
    is one grid unit wide, so those pins fell half a unit off the grid. A via3 of exactly
    the minimum 0.32 µm there came out 0.315 µm wide and Magic wrote no cut for it. Pins are
    now read at the label's corner, on the grid, and every cut is written.
+
+Top level floorplan
+   The first drawn top was 278.6 × 632.4 µm: a 102 µm logic column beside a 540 µm
+   integrator column, the logic's place found by a search. The whole is now two columns
+   about one channel of 37 metal4 trunks, every place a number in the script: int2 over
+   comp over bias over ctrl on the west, int1 over clkgen on the east, int2, bias and
+   clkgen mirrored so that every pin faces the channel. It is 283.98 × 375.70 µm (106,690
+   µm²), 1.30 times the blocks' 82,068 µm². Where the west column's and the east column's
+   pins share a height, the nets that only the west takes have their trunks west of the
+   ones that only the east takes, and the script stops if two branches meet. x2n and x2p
+   run under comp between grounded tracks to drops at mirror places beside its edges, so
+   that the top level puts 56.3 and 56.9 fF on them (x1n and x1p 31.8 and 31.3 fF);
+   DOUT–x2p couples 0.16 fF and QB–x2n 0.26 fF, against 9.8 and 8.6 fF, and DOUT–P1 none,
+   against 33 fF. The top level's wire on P1, P1D, P2 and P2D is 44, 64, 54 and 52 fF, on
+   DOUT 20 fF (each net's capacitance in the extracted whole less its blocks' own).
 
 Clock generator current at the fast corner
    The drawn clkgen draws 2.0 µA on average at ff_1v98_85, against the plan's 1 µA, and
