@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := int1 int2 comp clkgen ctrl bias
 GDS := $(BLOCKS:%=build/layout/%.gds) build/layout/revsd.gds
 
-.PHONY: all venv netlist gds typ corners crossings layout model window testmode schematic selftest test clean
+.PHONY: all venv netlist gds loads typ corners crossings layout model window testmode schematic selftest test clean
 
 all: netlist gds
 
@@ -71,6 +71,12 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/revsd.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the top level's wire on the nets between the blocks, which the block testbenches include
+loads: netlist gds venv
+	signoff extract signoff/top.toml revsd
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	$(PYTHON) -m revsd.loads spice/revsd.sp build/extracted benches/loads.inc
 
 layout: netlist gds venv
 	signoff run signoff/int1.toml
