@@ -24,6 +24,13 @@ rp2 sp2 p2 100
 xota1 inp1 inn1 outp1 outn1 vcm ib1o p1 p2 vdd vss ota1
 xota2 inp2 inn2 outp2 outn2 vcm ib2o p1 p2 vdd vss ota2
 
+* wire on the outputs and on PDS: each neighbour's own wiring and the top level's
+* (benches/loads.inc), with clkgen's on PDS. The operating points do not see them.
+.include benches/loads.inc
+cwib1 ib1 vss {int1_ib + wire_ib1}
+cwib2 ib2 vss {int2_ib + wire_ib2}
+cwpd pd vss {clkgen_pds + wire_pds}
+
 .control
 set num_threads=1
 op

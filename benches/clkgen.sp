@@ -12,18 +12,7 @@ rpd spd pd 100
 
 xdut clk pd p1 p1d p2 p2d pds vdd vss clkgen
 
-* Phase loads, gate and wire. int1: charge drawn by each net of build/extracted/int1.spice
-* (from `signoff extract signoff/int1.toml int1` on the int1 layout of this branch) when
-* stepped 0 to 1.8 V at tt, every other pin held: P1 76 fF, P2 78 fF, P1D 0.2 fF, P2D 0.1 fF.
-* Gates of int2, ctrl and comp: the same charge on their schematics: P1 17 fF, P2 9 fF,
-* P1D 12 fF, P2D 4 fF. ctrl's wiring from its extraction by `signoff run signoff/ctrl.toml`:
-* P1D 34 fF, P2D 21 fF. Wiring not drawn yet, estimated: int2 20 fF on P1 and P2 and 10 fF
-* on P1D, comp 5 fF on P1, the top level's routes 30 fF on P1 and P2 and 20 fF on P1D and
-* P2D.
-cp1 p1 vss 148f
-cp2 p2 vss 137f
-cp1d p1d vss 76f
-cp2d p2d vss 45f
+.include benches/phaseloads.inc
 
 * bench time for .control, which cannot read parameters
 vptclk ptclk 0 {tclk}

@@ -8,7 +8,8 @@ vss vss 0 0
 * int2's output network in P1. OTA2 closes its loop through Cint alone, so its output
 * looks like 1/(beta gm), with gm 12 uS for the 8/1 pair at 0.5 uA a side (kit model at
 * tt_1v80_27) and beta about 0.9, which gives 90 kOhm. Each output carries its two Cint
-* units, int2's output wiring (20 fF) and the wire to the comparator (10 fF).
+* units, int2's own wiring and the top level's wire to the comparator (benches/loads.inc).
+.include benches/loads.inc
 .param period={1/fclk} t0=1u
 .param tm={t0 - period/4} half={vdd/2}
 vinp sinp 0 pwl(0 {half + 0.5m} {tm + 1*period} {half + 0.5m} {tm + 1*period + 2n} {half - 0.5m}
@@ -23,8 +24,8 @@ xcp1 inp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcp2 inp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcn1 inn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 xcn2 inn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-cwp inp vss 30f
-cwn inn vss 30f
+cwp inp vss {int2_outp + wire_x2p}
+cwn inn vss {int2_outn + wire_x2n}
 
 * P1 from the bench, and ctrl's phase inputs, each through 100 Ohm with 2 ns edges
 vclk sclk 0 pulse(0 {vdd} {t0} 2n 2n {period/2 - 2n} {period})
@@ -39,9 +40,11 @@ rtest0 stest test0 100
 
 xdut inp inn clk q qb vdd vss comp
 
-* next stage: ctrl's inputs on both outputs and the DOUT pin's load on Q
+* next stage: ctrl's gates, its own wiring and the top level's wire on both outputs, and
+* on Q the DOUT pin's 50 fF of the modulator testbenches
 xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
-cdout q vss 50f
+cq q vss {ctrl_q + wire_dout + 50f}
+cqb qb vss {ctrl_qb + wire_qb}
 
 * bench times for .control, which cannot read parameters
 vpt0 pt0 0 {t0}

@@ -47,16 +47,15 @@ xsdn4 vcm vcm sdn vdd vss sw
 xsdn5 vcm vcm sdn vdd vss sw
 xsdn6 vcm vcm sdn vdd vss sw
 
-* Wiring of each enable. int1: the capacitance on each net in build/extracted/int1.spice
-* (from `signoff extract signoff/int1.toml int1`), every coupling taken to ground. int2's
-* SDP and SDN wiring (10 fF) and the top level's routes (20 fF) are estimates, as neither
-* is drawn yet.
-cwsin sin vss 66f
-cwscm scm vss 48f
-cwscm4 scm4 vss 46f
-cwsref sref vss 42f
-cwsdp sdp vss 65f
-cwsdn sdn vss 61f
+* wiring of each enable: int1's and int2's own and the top level's (benches/loads.inc),
+* every coupling taken to ground
+.include benches/loads.inc
+cwsin sin vss {int1_sin + wire_sin}
+cwscm scm vss {int1_scm + wire_scm}
+cwscm4 scm4 vss {int1_scm4 + wire_scm4}
+cwsref sref vss {int1_sref + wire_sref}
+cwsdp sdp vss {int1_sdp + int2_sdp + wire_sdp}
+cwsdn sdn vss {int1_sdn + int2_sdn + wire_sdn}
 
 .tran 5n 1.6u
 

@@ -20,11 +20,7 @@ rpd spd pd 100
 
 xdut clk pd p1 p1d p2 p2d pds vdd vss clkgen
 
-* the phase loads of benches/clkgen.sp
-cp1 p1 vss 148f
-cp2 p2 vss 137f
-cp1d p1d vss 76f
-cp2d p2d vss 45f
+.include benches/phaseloads.inc
 
 vptclk ptclk 0 {tclk}
 

@@ -44,11 +44,17 @@ xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
 xint1 vinp vinn vrefp vrefn vcm p1 p1d p2 p2d sin scm scm4 sref sdp sdn ib1 x1p x1n vdd vss int1
 xint2 x1p x1n vrefp vrefn vcm p1 p1d p2 p2d sdp sdn ib2 x2p x2n vdd vss int2
 xcomp x2p x2n p1 dout doutb vdd vss comp
-cwx1p x1p vss 20f
-cwx1n x1n vss 20f
-cwx2p x2p vss 10f
-cwx2n x2n vss 10f
-cdout dout 0 50f
+
+* Wire on int1's outputs: int2's own wiring and the top level's (benches/loads.inc). int2's
+* own counts its input switch's 5 fF once more, since this configuration's sw is drawn too.
+* int2's outputs and DOUT are loaded as in benches/settle2.sp.
+.include benches/loads.inc
+cwx1p x1p vss {int2_inp + wire_x1p}
+cwx1n x1n vss {int2_inn + wire_x1n}
+cwx2p x2p vss {comp_inp + wire_x2p}
+cwx2n x2n vss {comp_inn + wire_x2n}
+cdout dout 0 {2.2f + ctrl_q + wire_dout + 50f}
+cdoutb doutb 0 {2.3f + ctrl_qb + wire_qb}
 
 * bench times for .control, which cannot read parameters
 vpt1 pt1 0 {t1}

@@ -46,10 +46,15 @@ xctrl p1d p2d q qb test1 test0 sin scm scm4 sref sdp sdn vdd vss ctrl
 xint2 x1p x1n vrefp vrefn vcm p1 p1d p2 p2d sdp sdn ib2 x2p x2n vdd vss int2
 xcomp x2p x2n p1 dout doutb vdd vss comp
 
-* wires from int2 to the comparator
-cwx2p x2p vss 10f
-cwx2n x2n vss 10f
-cdout dout 0 50f
+* The comparator's own wiring and the top level's wire on int2's outputs (benches/loads.inc).
+* DOUT carries ctrl's gates (2.2 fF, benches/gates.sp at ff_1v98_85), ctrl's own wiring, the
+* top level's wire and the pin's 50 fF of the modulator testbenches, and QB the same less the
+* pin.
+.include benches/loads.inc
+cwx2p x2p vss {comp_inp + wire_x2p}
+cwx2n x2n vss {comp_inn + wire_x2n}
+cdout dout 0 {2.2f + ctrl_q + wire_dout + 50f}
+cdoutb doutb 0 {2.3f + ctrl_qb + wire_qb}
 
 * bench times for .control, which cannot read parameters
 vpt1 pt1 0 {t1}
