@@ -71,24 +71,25 @@ let signs[3] = 1
 let signs[4] = 1
 let signs[5] = -1
 
-* a decision that is missing, late or wrong counts as 1 ms
+* a decision that is missing, late or wrong counts as 1 ms; every measure starts at a
+* value that fails, since a failed one keeps it
 let td_worst = 0
 let k = 0
 let prev = -1
 while k lt 6
   let sign = signs[k]
-  let tclk = 0
+  let tclk = -1
   let kk = k + 1
   meas tran tclk when v(clk)=$&half rise=$&kk
   let tend = tclk + period/2 - 20e-9
-  let qend = 1
+  let qend = half
   meas tran qend find v(q) at=$&tend
-  let right = (sign gt 0 and qend gt half) or (sign lt 0 and qend lt half)
+  let right = tclk gt 0 and ((sign gt 0 and qend gt half) or (sign lt 0 and qend lt half))
   let td = 1e-3
   if sign eq prev
     * held state: neither output may cross during P1
-    let qlo = 0
-    let qhi = 0
+    let qlo = half
+    let qhi = half
     meas tran qlo min v(q) from=$&tclk to=$&tend
     meas tran qhi max v(q) from=$&tclk to=$&tend
     if right and (qlo gt half or qhi lt half)
