@@ -78,7 +78,7 @@ def sizes(named):
 
 
 def groups(units):
-    """Unit capacitors joined by their signal nets; dummies on a supply are left out."""
+    """Capacitors, the unit capacitors joined by a shared plate; dummies on a supply are left out."""
     if not units:
         raise ExtractionError("no MIM capacitor in the extraction")
     size = Counter(unit["size"] for unit in units).most_common(1)[0][0]
@@ -112,38 +112,65 @@ def groups(units):
     return centre, named
 
 
+def parts(named):
+    """Each capacitor's units split by the plate that they do not share (int1's unit 4 from
+    units 1 to 3), named by the capacitor and the number of units."""
+    split = {}
+    for name, members in named.items():
+        found = {}
+        for unit in members:
+            found.setdefault(frozenset(unit["nets"]), []).append(unit)
+        if len(found) < 2:
+            continue
+        counts = [len(units) for units in found.values()]
+        if len(set(counts)) != len(counts):
+            raise ExtractionError(f"capacitor {name} splits into parts of equal size, which can't be paired")
+        for units in found.values():
+            split[f"{name}_{len(units)}u"] = units
+    return split
+
+
 def partner(name):
     swap = {"p": "n", "n": "p"}
     return "_".join(part[:-1] + swap.get(part[-1], part[-1]) for part in name.split("_"))
 
 
-def offsets(centre, named):
-    """Each group's centroid offset from the array's centre, and each p/n pair's midpoint's."""
+def offsets(centre, named, split=None):
+    """Each capacitor's centroid offset from the array's centre, and the midpoint's of each p
+    and n pair of capacitors and of their parts."""
     cx, cy = centre
-    centroid = {}
-    for name, members in named.items():
-        centroid[name] = (sum(u["x"] for u in members) / len(members) - cx,
-                          sum(u["y"] for u in members) / len(members) - cy)
+
+    def centroid(members):
+        return (sum(u["x"] for u in members) / len(members) - cx,
+                sum(u["y"] for u in members) / len(members) - cy)
+
     figures = {}
     worst = 0.0
-    for name, (dx, dy) in sorted(centroid.items()):
-        figures[f"offset_um_{name}"] = math.hypot(dx, dy)
-        if len(named[name]) > 1:
-            worst = max(worst, math.hypot(dx, dy))
     pairs = 0
-    for name in sorted(centroid):
-        other = partner(name)
-        if other == name or other not in centroid or name > other:
-            continue
-        mx = (centroid[name][0] + centroid[other][0]) / 2
-        my = (centroid[name][1] + centroid[other][1]) / 2
-        figures[f"pair_um_{name}"] = math.hypot(mx, my)
-        worst = max(worst, math.hypot(mx, my))
-        pairs += 1
+    for kind, table in (("", named), ("part_", split or {})):
+        at = {name: centroid(members) for name, members in table.items()}
+        for name, (dx, dy) in sorted(at.items()):
+            figures[f"{kind}offset_um_{name}"] = math.hypot(dx, dy)
+            # a part of three units in an even array can't sit on the centre, so parts
+            # count only through their pairs
+            if not kind and len(table[name]) > 1:
+                worst = max(worst, math.hypot(dx, dy))
+        for name in sorted(at):
+            other = partner(name)
+            if kind and other not in at:
+                raise ExtractionError(f"part {name} has no partner {other}")
+            if other == name or other not in at or name > other:
+                continue
+            mx = (at[name][0] + at[other][0]) / 2
+            my = (at[name][1] + at[other][1]) / 2
+            figures[f"{kind}pair_um_{name}"] = math.hypot(mx, my)
+            worst = max(worst, math.hypot(mx, my))
+            pairs += not kind
     if pairs == 0:
         raise ExtractionError("no p and n pair of capacitor groups")
-    figures["groups"] = len(centroid)
+    figures["groups"] = len(named)
     figures["pairs"] = pairs
+    figures["parts"] = len(split or {})
     figures["offset_um"] = worst
     return figures
 
@@ -176,13 +203,15 @@ def main(argv=None):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
         centre, named = groups(parse_ext(extract(args.gds, args.cell, work)))
+        split = parts(named)
         # the groups must be those of the netlist that sign-off simulates
         if netlist:
             with open(netlist) as handle:
-                expected = sizes(groups(parse_netlist(handle.read()))[1])
-            if sizes(named) != expected:
-                raise ExtractionError(f"groups of {sizes(named)} units, the netlist has {expected}")
-        figures = offsets(centre, named)
+                expected = groups(parse_netlist(handle.read()))[1]
+            for found, wanted in ((named, expected), (split, parts(expected))):
+                if sizes(found) != sizes(wanted):
+                    raise ExtractionError(f"groups of {sizes(found)} units, the netlist has {sizes(wanted)}")
+        figures = offsets(centre, named, split)
     except (ExtractionError, subprocess.SubprocessError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,52 @@ def test_pitch_follows_the_scale_line():
     assert figures(doubled)["offset_um"] == pytest.approx(2.0)
 
 
+# Cs of int1's kind: three units and a unit 4 on each side, all sharing the bottom plate
+UNIT4 = {
+    (4, 1): ("a_1_2#", "bsp"), (2, 2): ("a_1_2#", "bsp"), (3, 2): ("a_1_2#", "bsp"), (1, 1): ("a_9_9#", "bsp"),
+    (2, 1): ("a_3_4#", "bsn"), (3, 1): ("a_3_4#", "bsn"), (1, 2): ("a_3_4#", "bsn"), (4, 2): ("a_7_7#", "bsn"),
+}
+
+
+def split_figures(text):
+    centre, named = centroid.groups(centroid.parse_ext(text))
+    return centroid.offsets(centre, named, centroid.parts(named))
+
+
+def test_units_4_point_symmetric_read_zero():
+    result = split_figures(ext(UNIT4))
+    assert result["parts"] == 4
+    assert result["part_pair_um_bsn_1u"] == pytest.approx(0, abs=1e-9)
+    assert result["part_pair_um_bsn_3u"] == pytest.approx(0, abs=1e-9)
+    assert result["offset_um"] == pytest.approx(0, abs=1e-9)
+
+
+def test_units_4_in_one_row_show():
+    # both units 4 in row 1, their midpoint half a pitch below the centre, while each side's
+    # four units still centre on it
+    plan = {
+        (1, 1): ("a_1_2#", "bsp"), (2, 2): ("a_1_2#", "bsp"), (4, 2): ("a_1_2#", "bsp"), (3, 1): ("a_9_9#", "bsp"),
+        (4, 1): ("a_3_4#", "bsn"), (1, 2): ("a_3_4#", "bsn"), (3, 2): ("a_3_4#", "bsn"), (2, 1): ("a_7_7#", "bsn"),
+    }
+    result = split_figures(ext(plan))
+    assert result["offset_um_bsp"] == pytest.approx(0, abs=1e-9)
+    assert result["pair_um_bsn"] == pytest.approx(0, abs=1e-9)
+    assert result["part_pair_um_bsn_1u"] == pytest.approx(1.0)
+    assert result["offset_um"] == pytest.approx(1.0)
+
+
+def test_parts_that_cannot_pair_fail():
+    even = dict(UNIT4)
+    even[(1, 1)] = ("a_1_3#", "bsp")
+    even[(4, 1)] = ("a_1_3#", "bsp")
+    with pytest.raises(centroid.ExtractionError):
+        split_figures(ext(even))
+    unmatched = dict(UNIT4)
+    unmatched[(4, 2)] = ("a_3_4#", "bsn")
+    with pytest.raises(centroid.ExtractionError):
+        split_figures(ext(unmatched))
+
+
 def test_missing_and_garbled_inputs_fail():
     with pytest.raises(centroid.ExtractionError):
         figures(ext(GOOD).replace("scale 1000 1 500000\n", ""))
