@@ -30,13 +30,14 @@ set dy 14.5
 set xmin -12.0
 set xmax [expr {7 * $dx + 8.0}]
 
-# 24 units in a ring of dummies: columns 1 and 6 Cint p, 2 and 5 Cint n, Cs p and n
-# checkered in 3 and 4, unit 4 of each in row 2 facing the other
+# 24 units in a ring of dummies: columns 1 and 6 Cint p, 2 and 5 Cint n, Cs p and n in
+# 3 and 4, each side's four units about the centre, and the two units 4 point-symmetric
+# about it (p in row 2, n in row 3)
 set plan {
   {vgp OUTP} {vgn OUTN} {bsp tsp}  {bsn tsn}  {vgn OUTN} {vgp OUTP}
-  {vgp OUTP} {vgn OUTN} {bsn tsn4} {bsp tsp4} {vgn OUTN} {vgp OUTP}
+  {vgp OUTP} {vgn OUTN} {bsn tsn}  {bsp tsp4} {vgn OUTN} {vgp OUTP}
+  {vgp OUTP} {vgn OUTN} {bsn tsn4} {bsp tsp}  {vgn OUTN} {vgp OUTP}
   {vgp OUTP} {vgn OUTN} {bsp tsp}  {bsn tsn}  {vgn OUTN} {vgp OUTP}
-  {vgp OUTP} {vgn OUTN} {bsn tsn}  {bsp tsp}  {vgn OUTN} {vgp OUTP}
 }
 # top-plate tracks on metal5 above each column, bottom-plate tracks on metal2 below;
 # via4 can't sit on the mim contact, so the top plate reaches its track in the gap
