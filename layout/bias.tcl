@@ -5,17 +5,18 @@ file mkdir build/layout
 
 source layout/lib.tcl
 
-# mirror units in one row, drains on the left: the two outputs sit either side of the
-# middle diode unit, and a shorted dummy closes each end
+# mirror fingers of 2/4 in one row, drains on the left: each output's two fingers sit
+# mirrored about the middle of the ten diode fingers, so a linear gradient moves both
+# outputs alike, and a shorted dummy closes each end
 set unit {
-  d {nfet_01v8 4 4 VSS VSS VSS VSS}
-  D {nfet_01v8 4 4 IBIAS IBIAS VSS VSS}
-  A {nfet_01v8 4 4 IB1 IBIAS VSS VSS}
-  B {nfet_01v8 4 4 IB2 IBIAS VSS VSS}
+  d {nfet_01v8 2 4 VSS VSS VSS VSS}
+  D {nfet_01v8 2 4 IBIAS IBIAS VSS VSS}
+  A {nfet_01v8 2 4 IB1 IBIAS VSS VSS}
+  B {nfet_01v8 2 4 IB2 IBIAS VSS VSS}
   p {nfet_01v8 0.42 1 IBIAS PD VSS VSS}
 }
 set devices {}
-foreach c [split dDDADBDDdp ""] { lappend devices [dict get $unit $c] }
+foreach c [split dDDADBDDDDBDADDdp ""] { lappend devices [dict get $unit $c] }
 row bias_row $devices {{IB1 IB2 IBIAS VSS} {PD IBIAS}}
 
 load bias -silent
