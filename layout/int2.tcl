@@ -166,8 +166,8 @@ row int2_ota_in [fingers dABBAd {
 row int2_ota_t [fingers dtBd {
   d {nfet_01v8 4 8 VSS VSS VSS VSS} t {nfet_01v8 4 8 tail vbn VSS VSS} B {nfet_01v8 4 8 vbn vbn VSS VSS}
 }]
-row int2_ota_c [fingers dpnd {
-  d {nfet_01v8 2 8 VSS VSS VSS VSS} p {nfet_01v8 2 8 OUTP cmfb VSS VSS} n {nfet_01v8 2 8 OUTN cmfb VSS VSS}
+row int2_ota_c [fingers dpnnpd {
+  d {nfet_01v8 1 7 VSS VSS VSS VSS} p {nfet_01v8 1 7 OUTP cmfb VSS VSS} n {nfet_01v8 1 7 OUTN cmfb VSS VSS}
 }] {{OUTP VSS OUTN}}
 # the clock inverters' pmos come first, so that the VDD rail runs the whole length of
 # the cmfb_top rail and parts it from the p2b rail, whose edge would kick it while it floats

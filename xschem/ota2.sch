@@ -80,7 +80,7 @@ C {lab_pin.sym} 680 100 0 0 {name=l26 sim_pininfo=none lab=INP}
 C {lab_pin.sym} 720 130 0 0 {name=l27 sim_pininfo=none lab=tail}
 C {lab_pin.sym} 720 100 0 0 {name=l28 sim_pininfo=none lab=VSS}
 T {w/l 8/1: lower gm/id keeps the light p1 loop stable, two fingers for a common-centroid pair} 760 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MNOP W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MNOP W=2 L=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 720 270 0 0 {name=l29 sim_pininfo=none lab=OUTP}
 C {lab_pin.sym} 680 300 0 0 {name=l30 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 720 330 0 0 {name=l31 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 720 300 0 0 {name=l32 sim_pininfo=none lab=VSS}
-T {w/l 2/8: half of mnb, long for early voltage} 760 290 0 0 0.2 0.2 {}
+T {w/l 2/7 in two fingers of 1/7, in common centroid with mnon: half of mnb, long for early voltage. L is 7, not 8, because fingers 1 um wide carry 7 to 18 % less current, which at 1/8 raised int2's output common mode by 20 mV} 760 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPDN W=2.5 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1380 100 0 0 {name=l42 sim_pininfo=none lab=INN}
 C {lab_pin.sym} 1420 130 0 0 {name=l43 sim_pininfo=none lab=tail}
 C {lab_pin.sym} 1420 100 0 0 {name=l44 sim_pininfo=none lab=VSS}
 T {as MNIP} 1460 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MNON W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MNON W=2 L=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
