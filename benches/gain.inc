@@ -5,7 +5,6 @@
 .param tclk={1/fclk}
 .param packet=0.248 cmfb_start=0.65
 .param top={packets*0.031} clocks={warmup + packets + 1} tstop={clocks*tclk}
-.option reltol=1e-6 vntol=1e-9
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -45,6 +45,7 @@ vptramp ptramp 0 {tramp}
 vptstop ptstop 0 {tstop}
 
 * every node starts at 0 V
+.option klu
 .tran 200n {tstop} uic
 
 .control

@@ -67,6 +67,7 @@ vpt5 pt5 0 {t5}
 .ic v(dout)=0 v(doutb)={vdd}
 .ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
+.option klu
 .tran 2n {t5}
 
 .control

@@ -66,7 +66,7 @@ vpt3 pt3 0 {t3}
 .ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
 * the band is under a millivolt
-.option reltol=1e-4 vntol=1e-9
+.option reltol=1e-4 vntol=1e-9 klu
 .tran 2n {t3}
 
 .control

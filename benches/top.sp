@@ -42,6 +42,7 @@ vpwarm pwarm 0 {ramp_clocks + warmup}
 vpvin pvin 0 {vin}
 
 * every node starts at 0 V
+.option klu
 .tran 200n {tstop} uic
 
 .control

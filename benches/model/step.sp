@@ -54,6 +54,7 @@ vptstop ptstop 0 {tstop}
 .ic v(dout)=0 v(doutb)={vdd}
 .ic v(xclk.master)=0 v(xclk.pd_sync)=0
 
+.option klu
 .tran 5n {tstop}
 
 .control
