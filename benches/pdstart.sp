@@ -25,6 +25,7 @@ vptclk ptclk 0 {tclk}
 .control
 set num_threads=1
 save v(xhigha.pd_sync) v(xlowa.pd_sync) v(xhighb.pd_sync) v(xlowb.pd_sync) v(p1ha) v(p2ha) v(p1hb) v(p2hb) v(ptclk) v(vdd)
+save v(p1la) v(p2la) v(p1lb) v(p2lb) v(clka) v(clkb)
 run
 let tclk = v(ptclk)[0]
 let vdd = v(vdd)[length(v(vdd)) - 1]
@@ -106,6 +107,44 @@ meas tran value find v(p2hb) at=$&t_end
 if value > 0.1*vdd
   echo "note: p2hb is not low at t_end"
   let wrong_starts = wrong_starts + 1
+end
+
+* with PD low, P1 high and P2 low a quarter clock into every high clk after both first
+* rising edges, and the reverse in every low clk; a phase stuck at either level counts
+foreach flop a b
+  let tq = 1.25*tclk
+  while tq < t_end
+    let clk_level = -1e3
+    let p1_level = -1e3
+    let p2_level = -1e3
+    meas tran clk_level find v(clk$flop) at=$&tq
+    meas tran p1_level find v(p1l$flop) at=$&tq
+    meas tran p2_level find v(p2l$flop) at=$&tq
+    if clk_level > 0.9*vdd
+      if p1_level < 0.9*vdd
+        echo "note: p1l$flop is not high at $&tq"
+        let wrong_starts = wrong_starts + 1
+      end
+      if p2_level > 0.1*vdd
+        echo "note: p2l$flop is not low at $&tq"
+        let wrong_starts = wrong_starts + 1
+      end
+    else
+      if clk_level > 0.1*vdd
+        echo "note: clk$flop is neither high nor low at $&tq"
+        let wrong_starts = wrong_starts + 1
+      end
+      if p1_level > 0.1*vdd
+        echo "note: p1l$flop is not low at $&tq"
+        let wrong_starts = wrong_starts + 1
+      end
+      if p2_level < 0.9*vdd
+        echo "note: p2l$flop is not high at $&tq"
+        let wrong_starts = wrong_starts + 1
+      end
+    end
+    let tq = tq + tclk/2
+  end
 end
 echo "wrong_starts = $&wrong_starts"
 rusage tranpoints accept rejected traniter
