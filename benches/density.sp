@@ -1,5 +1,7 @@
 * revsd ones density at 0.25 V differential, 256 clocks from 32 clocks after power-down ends
-.param vin=0.25 test1=0 test0=0 warmup=32 count=256 cmfb_start=0.65 pd_clocks=8 pd_lead=0
+* PD falls mid-P2, a quarter clock before the rising CLK edge that takes it, so that no race
+* between the two decides the count
+.param vin=0.25 test1=0 test0=0 warmup=32 count=256 cmfb_start=0.65 pd_clocks=8 pd_lead={tclk/4} pd_enter=0
 .include benches/modulator.inc
 
 * the release ahead of its CLK edge, for .control
@@ -10,23 +12,15 @@ vplead plead 0 {pd_lead}
 .control
 set num_threads=1
 save v(clk) v(dout) v(vdd) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-save v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin) v(ppd) v(ptrel) v(plead)
+save v(ptclk) v(ptw) v(ptstop) v(pwarm) v(pvin) v(ppd) v(plead)
 run
 .include benches/report.inc
 let pd_clocks = v(ppd)[0]
-let t_release = v(ptrel)[0]
 let pd_lead_us = 1e6*v(plead)[0]
 echo "pd_lead_us = $&pd_lead_us"
 let t_end = time[length(time) - 1]
 let run_end_us = 1e6*t_end
 echo "run_end_us = $&run_end_us"
-
-* supply current over the last two clocks of power-down, with the bench bias off
-let t_pd_from = t_release - 2*tclk
-let t_pd_to = t_release - 10n
-meas tran idd_pd avg i(vdd) from=$&t_pd_from to=$&t_pd_to
-let pd_ua = -1e6*idd_pd
-echo "pd_ua = $&pd_ua"
 
 * supply power over the window, bench bias current included
 meas tran idd avg i(vdd) from=$&t_window to=$&t_stop

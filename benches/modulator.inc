@@ -1,20 +1,28 @@
-* whole-modulator testbench, shared by the density, transfer, test-mode, offset and start-up decks
+* whole-modulator testbench, shared by the density, transfer, test-mode, offset, start-up and
+* power-down entry decks
 
 .include spice/int1.sp
 .include spice/int2.sp
 .include spice/revsd.sp
 
 .param tclk={1/fclk}
-* pd_clocks > 0 starts the run in power-down, released on the rising CLK edge at
-* pd_clocks*tclk less pd_lead; the warm-up counts from there
-.param pd_on={pd_clocks > 0 ? 1 : 0} t_release={pd_clocks*tclk - pd_lead}
+* PD rises at pd_enter*tclk, or is high from the start where pd_enter is 0. pd_clocks > 0
+* releases it pd_lead before the rising CLK edge at pd_clocks*tclk, and the warm-up counts
+* from that edge. With neither, PD stays low.
+.param pd_on={pd_clocks > 0 || pd_enter > 0 ? 1 : 0} pd_initial={pd_on*(pd_enter > 0 ? 0 : 1)}
+.param t_enter={pd_enter*tclk}
+.param t_release={pd_clocks > 0 ? pd_clocks*tclk - pd_lead : 1}
 .param tw={(pd_clocks + warmup + 0.25)*tclk}
 .param tstop={tw + count*tclk + 0.25*tclk}
 
-* supplies; the bench bias current is drawn from vdd, so i(vdd) holds it
+* supplies; the bench bias current is drawn from vdd, so i(vdd) holds it. After an entry from
+* operation the bias current stays on for a clock, until clkgen has taken PD, because the
+* OTAs must hold the integrators until the phases stop.
+.param t_bias_off={pd_enter > 0 ? t_enter + tclk : 0}
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ibias pwl(0 {ibias*(1 - pd_on)} {t_release} {ibias*(1 - pd_on)} {t_release + 2n} {ibias})
+iib vdd ibias pwl(0 {ibias*(1 - pd_initial)} {t_bias_off} {ibias*(1 - pd_initial)} {t_bias_off + 2n} {ibias*(1 - pd_on)}
++ {t_release} {ibias*(1 - pd_on)} {t_release + 2n} {ibias})
 
 * input and reference through their source resistances
 vinp sinp 0 {vcm + vin/2}
@@ -39,10 +47,11 @@ vtest1 stest1 0 {test1*vdd}
 vtest0 stest0 0 {test0*vdd}
 rtest1 stest1 test1 100
 rtest0 stest0 test0 100
-vpd spd 0 pwl(0 {vdd*pd_on} {t_release} {vdd*pd_on} {t_release + 2n} 0)
+vpd spd 0 pwl(0 {vdd*pd_initial} {t_enter} {vdd*pd_initial} {t_enter + 2n} {vdd*pd_on}
++ {t_release} {vdd*pd_on} {t_release + 2n} 0)
 rpd spd pd 100
 
-xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start} pd_start={vdd*pd_on}
+xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_start={cmfb_start} pd_start={vdd*pd_initial}
 
 * next stage: the self-test counter's input and routing
 cdout dout 0 50f
@@ -60,4 +69,3 @@ vptstop ptstop 0 {tstop}
 vpwarm pwarm 0 {warmup}
 vpvin pvin 0 {vin}
 vppd ppd 0 {pd_clocks}
-vptrel ptrel 0 {t_release}

@@ -1,5 +1,5 @@
 * cmfb start-up of both integrators, cmfb nodes starting at the rail {rail}*vdd
-.param vin=0 test1=0 test0=0 warmup=0 count=64 cmfb_start={rail*vdd} pd_clocks=0 pd_lead=0
+.param vin=0 test1=0 test0=0 warmup=0 count=64 cmfb_start={rail*vdd} pd_clocks=0 pd_lead=0 pd_enter=0
 .include benches/modulator.inc
 
 .tran 20n {tstop}

@@ -1,6 +1,6 @@
 * revsd ones density at 0.25 V differential over 256 clocks after 16 warm-up clocks, with
 * the integrator outputs at the window's start for the model
-.param vin=0.25 test1=0 test0=0 warmup=16 count=256 cmfb_start=0.65 pd_clocks=0 pd_lead=0
+.param vin=0.25 test1=0 test0=0 warmup=16 count=256 cmfb_start=0.65 pd_clocks=0 pd_lead=0 pd_enter=0
 
 @modulator@
 
