@@ -10,7 +10,7 @@
 * releases it pd_lead before the rising CLK edge at pd_clocks*tclk, and the warm-up counts
 * from that edge. With neither, PD stays low.
 .param pd_on={pd_clocks > 0 || pd_enter > 0 ? 1 : 0} pd_initial={pd_on*(pd_enter > 0 ? 0 : 1)}
-.param t_enter={pd_enter*tclk}
+.param t_enter={pd_enter > 0 ? pd_enter*tclk : 1n}
 .param t_release={pd_clocks > 0 ? pd_clocks*tclk - pd_lead : 1}
 .param tw={(pd_clocks + warmup + 0.25)*tclk}
 .param tstop={tw + count*tclk + 0.25*tclk}
@@ -18,7 +18,7 @@
 * supplies; the bench bias current is drawn from vdd, so i(vdd) holds it. After an entry from
 * operation the bias current stays on for a clock, until clkgen has taken PD, because the
 * OTAs must hold the integrators until the phases stop.
-.param t_bias_off={pd_enter > 0 ? t_enter + tclk : 0}
+.param t_bias_off={pd_enter > 0 ? t_enter + tclk : 1n}
 vdd vdd 0 {vdd}
 vss vss 0 0
 iib vdd ibias pwl(0 {ibias*(1 - pd_initial)} {t_bias_off} {ibias*(1 - pd_initial)} {t_bias_off + 2n} {ibias*(1 - pd_on)}
