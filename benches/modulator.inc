@@ -6,6 +6,10 @@
 .include spice/revsd.sp
 
 .param tclk={1/fclk}
+
+* KLU reads the same bitstreams as the default solver at about three quarters of its CPU
+.option klu
+
 * PD rises at pd_enter*tclk, or is high from the start where pd_enter is 0. pd_clocks > 0
 * releases it pd_lead before the rising CLK edge at pd_clocks*tclk, and the warm-up counts
 * from that edge. With neither, PD stays low.
