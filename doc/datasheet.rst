@@ -23,7 +23,9 @@ Block diagram
                   Cint 8 units     Cint 2 units     + SR latch  │
                   OTA1, SC CMFB    OTA2, SC CMFB                │
           VREFP,VREFN (DAC) ◄───────────────────────────────────┘
-    IBIAS (5 uA), PD ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+    IBIAS (5 uA) ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+                      ▲
+                      └── PDS (pd_sync) ◄── clkgen
 
 The unit capacitor is a 0.25 pF MIM capacitor. int1 samples on 1 pF and integrates on
 2 pF a side, int2 on 0.25 pF and 0.5 pF, so both integrator gains are 0.5. Both OTAs are
@@ -64,7 +66,8 @@ Pins
      - test mode, see below. Both low in normal operation
    * - IBIAS
      - current in
-     - bias current of 5 µA into the pin, returned to VSS through an NMOS diode
+     - bias current of 5 µA into the pin, returned to VSS through an NMOS diode. It may be
+       turned off one CLK period after PD rises and must be back when PD falls
    * - DOUT
      - digital out
      - bitstream, 1 when the loop estimates a positive input. Valid 100 ns after CLK rises,
@@ -367,8 +370,14 @@ PD stops the modulator without losing its state. clkgen samples PD in a flip-flo
 rising edge of CLK, so a phase is never cut short. While the sampled PD is high, P1 and P1D
 stay high and P2 and P2D low whatever CLK does: the sampling capacitors sit on the input and
 VCM, and every integrating capacitor keeps its charge. The bias block pulls the gates of its
-output mirrors to VSS, so both OTAs draw no current. The comparator draws no static current
-and ctrl is static CMOS. The bias current into IBIAS should be turned off with PD.
+output mirrors to VSS from the sampled PD (clkgen's PDS), so both OTAs hold the integrators
+until the phases stop and then draw no current. A PD pulse that no rising edge of CLK takes
+changes nothing. The comparator draws no static current and ctrl is static CMOS.
+
+The bias current into IBIAS may be turned off no earlier than one CLK period after PD rises,
+and must be back when PD falls. If it is cut as PD rises, the OTAs lose their bias before
+the phases stop, and int2's output moved by 228.7 mV across the power-down in a testbench
+run at tt_1v80_27.
 
 On release the integrators start from the state they held, and both CMFB loops settle
 within a few clocks. The first 32 clocks after the CLK edge that takes PD's fall should be
@@ -384,17 +393,36 @@ discarded.
      - max
      - unit
      - limit
-   * - supply current in power-down, CLK running, IBIAS off
-     - 0.018
-     - 0.031
-     - 1.88
+   * - supply current in power-down, entered from operation, CLK running, IBIAS off
+     - 0.028
+     - 0.041
+     - 1.90
      - µA
      - ≤ 0.1 at tt_1v80_27
-   * - clocks from the CLK edge that takes PD's fall until both CMFB loops hold their
-       working point within 1 mV
-     - 6
+   * - change of int1's differential output across 16 clocks of power-down, PD raised
+       mid-P1 or mid-P2
      -
-     - 9
+     - 0.06
+     -
+     - mV
+     - ≤ 5 at tt_1v80_27
+   * - the same for int2
+     -
+     - 0.92
+     -
+     - mV
+     - ≤ 5 at tt_1v80_27
+   * - phase edges or decisions moved by a 0.5 µs PD pulse between two rising CLK edges
+     -
+     - 0
+     -
+     -
+     - 0 at tt_1v80_27
+   * - clocks from the CLK edge that takes PD's fall (mid-P2) until both CMFB loops hold
+       their working point
+     - 7
+     -
+     - 8
      - clocks
      - ≤ 32
    * - the same, PD falling 0.5 µs before a rising CLK edge
@@ -404,18 +432,23 @@ discarded.
      - clocks
      - ≤ 32
    * - shortest P2D high time around entry into and exit from power-down
-     - 1.913
+     - 1.916
      -
      -
      - µs
      - ≥ 1.90
 
-The figures come from the CI run that the README names, on the drawn blocks (ss_1v62_m20 lowest and ff_1v98_85 highest current, which is leakage at 85 °C). The first three are from the density testbench on the
-drawn blocks, which starts in power-down for 8 clocks and counts its 256 clocks from 32
-clocks after the release. The last is from clkgen's powerdown testbench on the extracted
-clkgen, which takes PD in and out at three phases of CLK each. A loop counts as settled at
-the first clock that starts 16 clocks inside the band that the signal moves its common mode
-through, widened by 1 mV.
+The figures come from single runs of each testbench on the drawn blocks of this tree,
+outside the CI run that the README names. The power-down figures are from the entry testbench, which runs the loop at
+0.25 V, raises PD mid-P1 or mid-P2, holds it for 16 clocks and compares each integrator's
+output at the same phase with a twin modulator that does not power down. The minimum and
+maximum current (ss_1v62_m20 and ff_1v98_85, the latter leakage at 85 °C) are from the
+pdsplit testbench run by hand on the same tree. The wake-up figures are from the density
+testbench, which starts in power-down for 8 clocks, releases PD mid-P2 and counts its 256
+clocks from 32 clocks after the release. A loop counts as settled at the first clock that
+starts 16 clocks inside the band that its common mode spans over the last 128 clocks,
+widened by 1 mV. The P2D time is from clkgen's powerdown testbench on the extracted clkgen,
+which takes PD in and out at three phases of CLK each.
 
 Test mode
 ---------

@@ -199,6 +199,121 @@ Offset deck's cost at the tight tolerance
    clocks with ``stop`` and ``resume`` failed to converge after the stop. The deck keeps
    reltol 1e-4 on the whole run, which read -0.39847 and -1.73050 mV.
 
+Power-down cut the OTA bias before the phases stopped
+   bias took the raw PD pin while clkgen waited for the next rising CLK edge, so a PD
+   rising mid-P1 left both OTAs unbiased for the rest of P1 and a whole P2. bias now takes
+   clkgen's synchronised PDS. The entry bench (``benches/pdentry.sp``) raises PD mid-P1
+   and mid-P2 of a running loop at tt_1v80_27 beside a twin that runs on, and int1 and
+   int2 move 0.06 and 0.92 mV across 16 held clocks. The bench bias current must stay on
+   until clkgen has taken PD: cut at PD's rise in a hand run, int2 moved 228.7 mV and int1
+   1.39 mV, so the decks keep it on for one clock after PD rises.
+
+Power-down current by block
+   ``benches/pdsplit.toml`` (by hand) powers every block from its own supply and enters
+   power-down from operation. The current after 16 held clocks, in nA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - total
+        - ctrl
+        - clkgen
+        - int1
+        - comp
+        - int2
+        - bias
+      * - ff_1v98_85
+        - 1,897
+        - 605
+        - 566
+        - 339
+        - 196
+        - 191
+        - 0
+      * - tt_1v80_27
+        - 41.5
+        - 3.0
+        - 21.9
+        - 13.3
+        - 1.3
+        - 2.1
+        - 0
+      * - ss_1v62_m20
+        - 27.9
+        - 0.04
+        - 16.9
+        - 10.1
+        - 0.04
+        - 0.8
+        - 0
+
+Wake-up counted across a race
+   The density deck released PD on a rising CLK edge, so the edge that took the release
+   was decided by the solver. PD now falls mid-P2, a quarter clock before the edge.
+
+Block rows on estimated loads
+   The block benches carried top-level loads estimated before the top was drawn. They now
+   include ``benches/loads.inc``, written by ``make loads`` from the extraction of the
+   drawn top less each block's own, with the next stage's own wiring and its gates (from
+   ``benches/gates.toml``, by hand). Every block row still holds. With the first top's
+   load (162 fF on Q) the comparator decided in 44.3 ns at ss_1v62_m20; with the compact
+   top's it decides in 43.4 ns, and int2 settles in 1.09 µs (``signoff run`` of comp and
+   int2 on this tree).
+
+CPU of a CI run
+   The clean-clone run before this work used 244.6 CPU-minutes. The levers were measured
+   one bench at one corner on this machine, which other runs shared, so CPU-seconds are
+   paired within a table.
+
+   Offset deck, three seeds at tt_1v80_27 (``signoff sim --samples 3``), against reltol
+   1e-5 (-0.360366, 2.25126 and 0.616514 mV, 36,900 accepted points a seed):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - options
+        - largest error
+        - accepted points
+        - CPU-s
+      * - reltol 1e-4, vntol 1e-9 (before)
+        - 1.1 µV
+        - 17,300
+        - 159 to 194
+      * - the same with KLU (kept)
+        - 1.1 µV
+        - 17,300
+        - 114 to 158
+      * - node 0 at VCM, reltol 1e-4, KLU
+        - 0.6 µV
+        - 17,800
+        - 131 to 134
+      * - reltol 1e-3, chgtol 1e-16, KLU
+        - 17 µV
+        - 11,000 to 12,300
+        - 94 to 110
+      * - node 0 at VCM, reltol 1e-3, chgtol 1e-16, KLU
+        - 24 µV
+        - 11,000 to 12,300
+        - 66 to 79
+      * - node 0 at VCM, reltol 3e-4, chgtol 1e-16, KLU
+        - 0.2 µV
+        - 32,600 to 33,000
+        - 164 to 169
+
+   Only KLU at reltol 1e-4 both agrees within 5 µV and costs less. The density deck with
+   KLU gave the same 163 ones, wake-up and power at tt_1v80_27 in 282 CPU-s against 364
+   with the default solver, run side by side. The gain bench at reltol 1e-5 with KLU reads
+   52.187, 52.028 and 51.692 dB at tt_1v80_27 and -20, 27 and 85 °C, as at 1e-6, in 9,388
+   points and 42 CPU-s against 17,947 and 100. int2's settling with KLU read the same
+   1.074, 1.062 and 1.087 µs at ss_1v62_m20. abstol 1e-10 in the density deck left the
+   ones, wake-up and power the same at the three corners but saved no Newton iterations
+   over 296 clocks, so it was not kept. The start-up deck at a 200 ns largest step in
+   place of 20 ns read the cmfb loops 3 mV off and never settled at ss_1v62_m20 and at
+   ff_1v98_85 from rail 0, so it keeps 20 ns. The model fault now aims at
+   model_vs_transistors at typical alone, where it reads 14.8 % against 1 %.
+
+
 Model and logic
 ---------------
 
@@ -380,8 +495,9 @@ Top level floorplan
    integrator column, the logic's place found by a search. The whole is now two columns
    about one channel of 37 metal4 trunks, every place a number in the script: int2 over
    comp over bias over ctrl on the west, int1 over clkgen on the east, int2, bias and
-   clkgen mirrored so that every pin faces the channel. It is 283.98 × 375.70 µm (106,690
-   µm²), 1.30 times the blocks' 82,068 µm². Where the west column's and the east column's
+   clkgen mirrored so that every pin faces the channel. With bias's two-finger mirrors it
+   is 108,540 µm² (``signoff run signoff/top.toml --only drc,lvs`` on this tree), 1.32 times
+   the blocks' 82,504 µm². Where the west column's and the east column's
    pins share a height, the nets that only the west takes have their trunks west of the
    ones that only the east takes, and the script stops if two branches meet. x2n and x2p
    run under comp between grounded tracks to drops at mirror places beside its edges, so
@@ -396,6 +512,19 @@ Clock generator current at the fast corner
    572 nA at ff_1v98_85, so about 0.6 µA is leakage at 85 °C and the rest is the current of
    the slow edges in the delay chains. The clkgen before power-down was added drew about
    2.4 µA at the same corner. This is not mended yet.
+
+Misplaced capacitor units hidden by the centroid check
+   The centroid script merged units that share a net, so int1's units 4, whose midpoint
+   sat 7.25 µm below the array's centre, read 0.000 µm. It now splits each capacitor by
+   the plate that its units do not share and holds each p and n pair of parts about the
+   centre. Units 4 were moved to point-symmetric places (tsp4 at (4,2), tsn4 at (3,3)).
+
+int2's common mode moved by the CMFB sink fingers
+   Drawn as two fingers of 1/8 for the common centroid, int2's CMFB sinks carried 7 to 18 %
+   less current than the single 2/8 device, because of the narrow-width effect, and the
+   output common mode rose by about 20 mV. Fingers of 1/7 bring it back within 5 mV at the
+   three corners, with the settling unchanged.
+
 
 Crossings
 ---------

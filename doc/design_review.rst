@@ -376,3 +376,102 @@ Review of the plan beyond the specification
      - pd_levels, pd_p2d_whole, pd_p1_whole, pd_nonoverlap and pd_start rows of clkgen;
        pd_wake_worst_phase
      - met
+
+Review of the drawn modulator
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R39
+     - bias took the raw PD pin while clkgen waited for the next rising CLK edge, so PD
+       rising mid-P1 ran the rest of P1 and a whole P2 with both OTAs unbiased. int1's
+       output went 22 → -300 → +219 mV and its cmfb node fell from 0.62 to 0.35 V.
+     - serious
+     - clkgen puts its synchronised power-down out on PDS, and bias turns its mirrors off
+       from it, so the OTAs hold the integrators until the phases are held. The entry
+       bench raises PD mid-P1 or mid-P2 of a running loop beside a twin that runs on. The
+       host must keep IBIAS on for one clock after PD rises: with IBIAS cut at PD's rise
+       int2 moved 228.7 mV.
+     - pd_hold_int1, pd_hold_int2 and pd_glitch rows (pdentry bench)
+     - met, int1 0.06 mV and int2 0.92 mV across 16 held clocks, no edge or bit moved by
+       a 0.5 µs pulse
+   * - R40
+     - The block benches were loaded with estimates made before the top level was drawn
+       (P1 30 fF of top-level wire where the drawn top put 84 fF, DOUT 50 fF against
+       112 fF, x2p 10 fF against 46 fF).
+     - serious
+     - ``make loads`` (``revsd.loads``) writes ``benches/loads.inc`` from Magic's
+       extraction of the drawn top less each block's own, and every block bench loads its
+       outputs with that wire, the next stage's own wiring and its gates. The file was
+       regenerated from the compact top.
+     - the rows of clkgen, comp, int2, ctrl, bias and int1
+     - met, no circuit change was needed
+   * - R41
+     - ``tightrow`` assigned tracks by a left-edge search, ctrl and clkgen were netlists
+       handed to it, comp carried its own row generator, and the top level searched for
+       the logic column's place.
+     - serious
+     - ``row`` takes the full rail order from the script, with a free track, a pair's
+       taps run on to the partner's rail and inner nets as options. ctrl, clkgen and comp
+       name their rows, tracks and spines, and every place in the top script is a number.
+     - LVS and DRC of every block and of the top
+     - fixed
+   * - R42
+     - A clean-clone CI run used 244.6 CPU-minutes, more than a 2-core machine can give
+       within 120 minutes.
+     - serious
+     - KLU in every transient deck (the same bitstreams at about three quarters of the
+       CPU), the gain bench at reltol 1e-5, the model fault aimed at a row at typical
+       alone, the project rows ordered longest first. The convergence checks are in the
+       design notes. ``.ci/run`` prints its CPU-minutes.
+     - ``.ci/run`` on a clean clone
+     - open: a clean-clone run of the tree with the power-down entry bench took 55 min
+       44 s and 378.5 CPU-minutes on 8 cores that other runs shared, over both limits; on
+       the pending list
+   * - R43
+     - ``benches/comp.sp`` started qlo and qhi at 0, so a held clock with failed
+       measures scored a decision time of 0.
+     - minor
+     - Every measured value starts where it fails. comp.tcl and revsd.tcl lost their
+       opening summaries, and each layout picture names its view and run.
+     - decision row of comp
+     - fixed
+   * - R44
+     - The power-down current was read after a start in power-down, PD's release raced a
+       CLK edge in the density deck, the wake row's words did not say what its deck
+       measured, and pdstart did not check that the phases run with PD low.
+     - minor
+     - pd_current moves to the entry bench, the density deck releases PD mid-P2, the wake
+       row names its band, pdstart checks P1 and P2 in the PD-low cases, and the current
+       at ff is split by block in the design notes. clkgen's pending reason is restated.
+     - pd_current, pd_wake and pd_start rows
+     - met; clkgen's current at ff stays on the pending list
+   * - R45
+     - The whole was 278.6 × 632.4 µm, the comparator's outputs ran 1 µm from its inputs
+       (DOUT–x2p 9.8 fF), DOUT ran beside P1 (33 fF), and logic and integrators shared
+       one supply trunk.
+     - minor
+     - Two columns about one channel, the comparator's outputs beyond a VSS shield, the
+       logic's supplies on trunks of their own joined at the pins, a LEF abstract written
+       by Magic, and a goal on the whole's area in ``signoff/top.toml``.
+     - area goal, lef check and top_density row of the top
+     - met, 108,540 µm², 1.32 times the blocks' area; DOUT–x2p 0.16 fF, DOUT–P1 none
+   * - R46
+     - int1's units 4 sat 7.25 µm below the array's centre and the centroid script could
+       not see it; IB1 and IB2 were one unit each; int2's CMFB sinks sat side by side;
+       ``layout/int1.tcl.orig`` was a dead copy.
+     - minor
+     - The centroid script splits each capacitor by the plate that its units do not
+       share; units 4 are point-symmetric; IB1 and IB2 are two fingers each mirrored
+       about the diodes; int2's sinks are two fingers each drawn p n n p; the copy is
+       removed.
+     - centroid rows of int1 and int2, LVS of bias and int2
+     - fixed, 0.000 µm in both

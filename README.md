@@ -16,22 +16,30 @@ bitstream alone.
                Cint 8 units     Cint 2 units     + SR latch  │
                OTA1, SC CMFB    OTA2, SC CMFB                │
        VREFP,VREFN (DAC) ◄───────────────────────────────────┘
- IBIAS (5 uA), PD ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+ IBIAS (5 uA) ──► bias ──► IB1 (OTA1), IB2 (OTA2)
+                   ▲
+                   └── PDS (pd_sync) ◄── clkgen
 ```
 
 Both integrators sample on the bottom plate of unit MIM capacitors (0.25 pF each), with the
 plate facing the virtual ground opened on P1 or P2 before the driven plate opens on P1D or
 P2D. Both integrator gains are 0.5 and both OTA outputs sit at VDD/2.
 
-PD (active high) stops the modulator. clkgen takes it only on a rising edge of CLK and then
-holds P1 and P1D high and P2 and P2D low, so every integrating capacitor keeps its charge,
-and bias pulls the gates of its output mirrors to VSS, so both OTAs draw no current. The
-bias current into IBIAS is turned off with PD. The self-test block takes `pd` too and ends a
-count that is running when it rises.
+PD (active high) stops the modulator. clkgen takes it only on a rising edge of CLK into its
+flop `pd_sync` and then holds P1 and P1D high and P2 and P2D low. bias pulls the gates of
+its output mirrors to VSS from clkgen's PDS output (`pd_sync`), not from the pin, so both
+OTAs hold the integrators until the phases stop, and every integrating capacitor keeps its
+charge. A PD pulse that no rising edge takes changes nothing. The bias current into IBIAS
+may be turned off no earlier than one CLK period after PD rises, and must be back when PD
+falls: cut at PD's rise, int2's output moved 228.7 mV across the power-down. The self-test
+block takes `pd` too and ends a count that is running when it rises.
 
 Every block is drawn in Magic by its own script in `layout/` (`int1`, `int2`, `comp`,
 `clkgen`, `ctrl`, `bias`), and `layout/revsd.tcl` places and wires the six into the whole
-modulator. The scripts share the drawing helpers of `layout/lib.tcl`.
+modulator and writes its LEF abstract (`build/layout/revsd.lef`). Each script names the
+place of its devices and the order of its tracks and draws its own wires. The scripts share
+the drawing helpers of `layout/lib.tcl` (rectangles, vias, devices from the kit's
+generators, unit capacitors, pins and a row with the rail order that the script gives).
 
 ## Results
 
@@ -151,6 +159,7 @@ block's GDS first.
 | `make corners` | `signoff run signoff/revsd.toml` | not tried alone; its configuration is part of `make test` |
 | `make window` | the model testbench at the three corners, then the self-test window | not tried in this change |
 | `make crossings` | each block's shortest bench at the crossings of the ranges | not tried in this change |
+| `make loads` | extracts the drawn top and every block and rewrites `benches/loads.inc`, the top-level wire that the block testbenches load their outputs with | not tried on a fresh clone in this change |
 
 The wall times are those of one fresh clone (`git clone`, an empty HOME, then each target in
 turn) of the commit "Swing row met at 40.1 dB with the drawn leaves, so it leaves the
