@@ -31,7 +31,8 @@ its output mirrors to VSS from clkgen's PDS output (`pd_sync`), not from the pin
 OTAs hold the integrators until the phases stop, and every integrating capacitor keeps its
 charge. A PD pulse that no rising edge takes changes nothing. The bias current into IBIAS
 may be turned off no earlier than one CLK period after PD rises, and must be back when PD
-falls: cut at PD's rise, int2's output moved 228.7 mV across the power-down. The self-test
+falls: cut at PD's rise, int2's output moved 228.7 mV across the power-down (a hand run of
+the entry testbench, `benches/pdentry.sp`, on the drawn leaves at tt_1v80_27). The self-test
 block takes `pd` too and ends a count that is running when it rises.
 
 Every block is drawn in Magic by its own script in `layout/` (`int1`, `int2`, `comp`,
@@ -42,6 +43,15 @@ the drawing helpers of `layout/lib.tcl` (rectangles, vias, devices from the kit'
 generators, unit capacitors, pins and a row with the rail order that the script gives).
 
 ## Results
+
+The table below and the area table after it come from the CI run named next, before the
+compact top level, the redrawn ctrl, clkgen and comp, bias's two-finger mirrors and the
+power-down entry testbench. They have not been refreshed from the later clean-clone run of
+commit "Project rows ordered longest run first", which passed with every configuration
+SIGNOFF PASS in 55 min 44 s and 378.5 CPU-minutes. On this tree the drawn areas are clkgen
+6,755, ctrl 3,153, bias 1,607 and int2 20,448 µm², and the whole is 108,540 µm²
+(`signoff run signoff/top.toml --only drc,lvs`). The power-down current row now comes from
+the entry testbench, 0.041 µA at tt_1v80_27 on the drawn leaves.
 
 The figures below come from one run of `.ci/run` on a clean clone of the commit "make
 test: the corners file is no configuration, and each configuration's share of the cores is
