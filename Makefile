@@ -94,20 +94,25 @@ window: netlist gds venv
 	signoff sim signoff/revsd.toml model $(if $(JOBS),-j $(JOBS))
 	$(PYTHON) -m revsd.window $(foreach corner,$(MODEL_CORNERS),build/signoff/revsd.sim.model/spec/model/$(corner)/parameters.json)
 
-# the configurations run side by side, the whole-modulator rows with the most cores; the
-# log of every one is printed, and any that fails fails the target
+# the configurations in two lanes that together start no more ngspice runs than there are
+# cores, because runs that share a core cost up to 1.6 times the CPU: revsd with all cores
+# but two, and the others one after another on the two, the drawn top first. The log of
+# every configuration is printed, and any that fails fails the target.
+CORES ?= $(shell nproc)
+SIDE := $(filter-out revsd,$(patsubst signoff/%.toml,%,$(CONFIGS)))
+SIDE_ORDER := $(filter top,$(SIDE)) $(filter-out top,$(SIDE))
 test: netlist gds venv
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
-	@pids=""; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  case $$name in revsd) cores=8;; top) cores=3;; *) cores=2;; esac; \
-	  signoff run $$config -j $$cores > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; status=0; for entry in $$pids; do \
-	  pid=$${entry%%:*}; name=$${entry#*:}; \
-	  if wait $$pid; then echo "== $$name: exit 0"; else echo "== $$name: FAILED"; status=1; fi; \
+	@main=$$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )); side=$$(( $(CORES) > 3 ? 2 : 1 )); \
+	signoff run signoff/revsd.toml -j $$main > build/test/revsd.log 2>&1 & pid=$$!; \
+	status=0; for name in $(SIDE_ORDER); do \
+	  if signoff run signoff/$$name.toml -j $$side > build/test/$$name.log 2>&1; \
+	  then echo "== $$name: exit 0"; else echo "== $$name: FAILED"; status=1; fi; \
 	  cat build/test/$$name.log; \
-	done; exit $$status
+	done; \
+	if wait $$pid; then echo "== revsd: exit 0"; else echo "== revsd: FAILED"; status=1; fi; \
+	cat build/test/revsd.log; exit $$status
 
 clean:
 	rm -rf build

@@ -314,6 +314,74 @@ CPU of a CI run
    model_vs_transistors at typical alone, where it reads 14.8 % against 1 %.
 
 
+   Where the CPU of a CI run goes. The clean-clone run of commit 59cd65a (378.5
+   CPU-minutes) printed each long deck's own CPU (``cpu_s``): the 30 offset seeds 7,890
+   CPU-s (263 to 326 a seed), the drawn top's three runs 2,274, density's five 2,203,
+   transfer's three 1,234, testmode's three 1,193, shorted's three 1,100 and the entry
+   bench's two 389, together 271 CPU-minutes. The rest (the model bench at three corners
+   and its fault, gain, settle, start-up, swing, power-up, the block benches, the flow,
+   DRC, LVS and extraction) print no CPU, and took about 107 CPU-minutes by difference.
+   The counts set the floor: 18 whole-modulator runs of 256 clocks (density, transfer,
+   testmode, shorted, and the model bench at three corners and under its fault; the
+   density and model runs counted 212,000 to 250,000 Newton iterations, and the density,
+   transfer, testmode and shorted runs printed 367 to 441 CPU-s each), the top's three
+   flat runs (240,000 to 261,000 iterations, 727 to 791 CPU-s) and the 30 offset seeds
+   (about 17,100 accepted points, 193 to 209 CPU-s with no core shared) come to about
+   260 CPU-minutes before any other bench, so 160 CPU-minutes cannot be met with every
+   row, corner, seed and fault that stands. It stays on the pending list.
+
+   Shared cores cost CPU. The 6-clock offset deck (18,004 iterations) took 29.8 CPU-s
+   alone, and 31.3 to 47.9 CPU-s in four runs of the same counts beside other runs on
+   7 of the 8 cores; an offset seed
+   took 193 to 209 CPU-s with eight runs on the 8 cores and 263 to 326 in CI, where the
+   configurations started 23 runs at once. ``make test`` now runs revsd with all cores but
+   two and the other configurations one after another on those two.
+
+   Offset deck options, seeds 1 to 3 at tt_1v80_27, against reltol 1e-5 (-0.0484687,
+   1.02703 and -0.525016 mV, 36,600 to 36,900 accepted points), each run with the
+   ``.spiceinit`` that sign-off writes:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - options
+        - largest error
+        - accepted points
+      * - reltol 1e-4, vntol 1e-9, KLU (kept)
+        - 0.65 µV
+        - 17,065 to 17,155
+      * - the same with trtol 30 (seeds 1 and 2)
+        - 141 µV
+        - 7,662 to 7,712
+      * - default tolerance for 30 clocks, then reltol 1e-4, vntol 1e-9
+        - 5.4 µV
+        - 5,070 to 5,110
+      * - the same, switched after 28 clocks
+        - 4.8 µV
+        - 5,866 to 5,914
+      * - reltol 3e-4, vntol 1e-9 for 30 clocks, then reltol 1e-4
+        - 3.6 µV
+        - 9,885 to 10,280
+
+   The tolerance is switched in ``.control`` (``stop when``, ``option``, ``resume``). A
+   looser start leaves int1's output 1.2 to 1.9 mV off at the 32nd clock, against 0.03 to
+   0.06 mV at reltol 1e-4 throughout, and that error reaches the OTA1 input through A0;
+   no tail at reltol 1e-4 brings it back, so none of these agrees within 5 µV with a
+   margin that 30 seeds would keep, and the deck stays at reltol 1e-4 throughout. On
+   6 clocks of seed 1 at reltol 1e-4, itl4 at 5, 30 and 100 left the counts unchanged
+   (1,218 rejected points, all rejected for truncation error), ``method=gear`` took 22,622
+   iterations against 18,004, and xmu 0.3 took 18,545.
+
+   Where the points go. 90 % of a clock's points fall in the 70 ns after each CLK edge,
+   where the phases change (P2 falls 22 ns after CLK rises, P2D 32 ns, P1 rises 49 ns,
+   P1D 59 ns). With clkgen replaced by ideal phase sources of 1 ns edges, the same
+   6 clocks took 29 % fewer iterations at reltol 1e-4 but 31 % more at the default
+   tolerance, so a clkgen redrawn for CPU would help the offset deck and not the long
+   runs. At the default tolerance, chgtol 1e-13 saved 18 % of the iterations but moved
+   the OTA1 input from -1.20 to 2.21 mV, chgtol 1e-12 turned a decision over, and a 1 µs
+   largest step saved nothing; none is kept.
+
+
 Model and logic
 ---------------
 

@@ -148,8 +148,9 @@ Set up and run the main job, the whole modulator on transistors at typical:
 
     make typ
 
-Run the tests, pytest and then `signoff run` on every configuration in `signoff/`, side by
-side:
+Run the tests, pytest and then `signoff run` on every configuration in `signoff/`: revsd on
+all cores but two, and the others one after another on those two, the drawn top first, so
+that no more ngspice runs start than there are cores (`CORES=n` sets the count):
 
     make test
 
