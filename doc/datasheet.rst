@@ -395,20 +395,20 @@ discarded.
      - limit
    * - supply current in power-down, entered from operation, CLK running, IBIAS off
      - 0.028
-     - 0.041
+     - 0.046
      - 1.90
      - µA
      - ≤ 0.1 at tt_1v80_27
    * - change of int1's differential output across 16 clocks of power-down, PD raised
        mid-P1 or mid-P2
      -
-     - 0.06
+     - 0.057
      -
      - mV
      - ≤ 5 at tt_1v80_27
    * - the same for int2
      -
-     - 0.92
+     - 2.89
      -
      - mV
      - ≤ 5 at tt_1v80_27
@@ -432,14 +432,16 @@ discarded.
      - clocks
      - ≤ 32
    * - shortest P2D high time around entry into and exit from power-down
-     - 1.916
+     - 1.915
      -
      -
      - µs
      - ≥ 1.90
 
-The figures come from single runs of each testbench on the drawn blocks of this tree,
-outside the CI run that the README names. The power-down figures are from the entry testbench, which runs the loop at
+The typical figures, the wake-up figures and the P2D time come from the clean-clone CI run
+of the commit "make test in two lanes that start no more runs than there are cores" that
+the README names, on the drawn leaves. The power-down figures are from the entry
+testbench, which runs the loop at
 0.25 V, raises PD mid-P1 or mid-P2, holds it for 16 clocks and compares each integrator's
 output at the same phase with a twin modulator that does not power down. The minimum and
 maximum current (ss_1v62_m20 and ff_1v98_85, the latter leakage at 85 °C) are from the

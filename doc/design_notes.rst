@@ -204,7 +204,8 @@ Power-down cut the OTA bias before the phases stopped
    rising mid-P1 left both OTAs unbiased for the rest of P1 and a whole P2. bias now takes
    clkgen's synchronised PDS. The entry bench (``benches/pdentry.sp``) raises PD mid-P1
    and mid-P2 of a running loop at tt_1v80_27 beside a twin that runs on, and int1 and
-   int2 move 0.06 and 0.92 mV across 16 held clocks. The bench bias current must stay on
+   int2 moved 0.057 and 2.89 mV across 16 held clocks in the clean-clone CI run of the
+   commit "make test in two lanes that start no more runs than there are cores". The bench bias current must stay on
    until clkgen has taken PD: cut at PD's rise in a hand run, int2 moved 228.7 mV and int1
    1.39 mV, so the decks keep it on for one clock after PD rises.
 
@@ -314,8 +315,8 @@ CPU of a CI run
    model_vs_transistors at typical alone, where it reads 14.8 % against 1 %.
 
 
-   Where the CPU of a CI run goes. The clean-clone run of commit 59cd65a (378.5
-   CPU-minutes) printed each long deck's own CPU (``cpu_s``): the 30 offset seeds 7,890
+   Where the CPU of a CI run goes. The clean-clone run of the commit "Project rows ordered
+   longest run first" (378.5 CPU-minutes) printed each long deck's own CPU (``cpu_s``): the 30 offset seeds 7,890
    CPU-s (263 to 326 a seed), the drawn top's three runs 2,274, density's five 2,203,
    transfer's three 1,234, testmode's three 1,193, shorted's three 1,100 and the entry
    bench's two 389, together 271 CPU-minutes. The rest (the model bench at three corners
@@ -323,19 +324,24 @@ CPU of a CI run
    DRC, LVS and extraction) print no CPU, and took about 107 CPU-minutes by difference.
    The counts set the floor: 18 whole-modulator runs of 256 clocks (density, transfer,
    testmode, shorted, and the model bench at three corners and under its fault; the
-   density and model runs counted 212,000 to 250,000 Newton iterations, and the density,
-   transfer, testmode and shorted runs printed 367 to 441 CPU-s each), the top's three
-   flat runs (240,000 to 261,000 iterations, 727 to 791 CPU-s) and the 30 offset seeds
-   (about 17,100 accepted points, 193 to 209 CPU-s with no core shared) come to about
-   260 CPU-minutes before any other bench, so 160 CPU-minutes cannot be met with every
-   row, corner, seed and fault that stands. It stays on the pending list.
+   density and model runs counted 212,000 to 250,000 Newton iterations), the top's three
+   flat runs (240,000 to 261,000 iterations) and the 30 offset seeds (about 17,100
+   accepted points each). In the two-lane run below these came to about 168 CPU-minutes
+   before any other bench, so 160 CPU-minutes cannot be met with every row, corner, seed
+   and fault that stands. It stays on the pending list.
 
    Shared cores cost CPU. The 6-clock offset deck (18,004 iterations) took 29.8 CPU-s
    alone, and 31.3 to 47.9 CPU-s in four runs of the same counts beside other runs on
-   7 of the 8 cores; an offset seed
-   took 193 to 209 CPU-s with eight runs on the 8 cores and 263 to 326 in CI, where the
-   configurations started 23 runs at once. ``make test`` now runs revsd with all cores but
-   two and the other configurations one after another on those two.
+   7 of the 8 cores; an offset seed took 193 to 209 CPU-s with eight seeds on the 8 cores
+   and 263 to 326 in CI, where the configurations started 23 runs at once. ``make test`` now runs revsd with all cores but
+   two and the other configurations one after another on those two. The clean-clone run of
+   the commit "make test in two lanes that start no more runs than there are cores" then
+   took 215.3 CPU-minutes and 38 min 46 s, against 378.5 and 55 min 44 s. Its long decks
+   printed 148 CPU-minutes (offset seeds 3,742 CPU-s, about 125 a seed; density 1,506;
+   top 876; testmode 868; shorted 862; transfer 712; entry bench 332), and the model
+   bench's three runs and its fault's took 1,206 s of wall time between them (261 to 395
+   s each), one core each. The side lane ended after 14 minutes, so 2 cores stood idle
+   for the last 25, and the model fault ran alone for the last 6.7.
 
    Offset deck options, seeds 1 to 3 at tt_1v80_27, against reltol 1e-5 (-0.0484687,
    1.02703 and -0.525016 mV, 36,600 to 36,900 accepted points), each run with the

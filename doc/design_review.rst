@@ -401,8 +401,9 @@ Review of the drawn modulator
        host must keep IBIAS on for one clock after PD rises: with IBIAS cut at PD's rise
        int2 moved 228.7 mV.
      - pd_hold_int1, pd_hold_int2 and pd_glitch rows (pdentry bench)
-     - met, int1 0.06 mV and int2 0.92 mV across 16 held clocks, no edge or bit moved by
-       a 0.5 µs pulse
+     - met, int1 0.057 mV and int2 2.89 mV across 16 held clocks, no edge or bit moved
+       by a 0.5 µs pulse (clean-clone CI run of the commit "make test in two lanes that
+       start no more runs than there are cores")
    * - R40
      - The block benches were loaded with estimates made before the top level was drawn
        (P1 30 fF of top-level wire where the drawn top put 84 fF, DOUT 50 fF against
@@ -428,14 +429,23 @@ Review of the drawn modulator
      - A clean-clone CI run used 244.6 CPU-minutes, more than a 2-core machine can give
        within 120 minutes.
      - serious
-     - KLU in every transient deck (the same bitstreams at about three quarters of the
-       CPU), the gain bench at reltol 1e-5, the model fault aimed at a row at typical
-       alone, the project rows ordered longest first. The convergence checks are in the
-       design notes. ``.ci/run`` prints its CPU-minutes.
+     - Attempt 1: KLU in every transient deck (the same bitstreams at about three quarters
+       of the CPU), the gain bench at reltol 1e-5, the model fault aimed at a row at
+       typical alone, the project rows ordered longest first; ``.ci/run`` prints its
+       CPU-minutes. Attempt 2: each long deck's CPU read from the CI run, and the offset
+       and density decks' tolerances tried against reltol 1e-5 (trtol, gear, itl4, xmu,
+       chgtol, a larger step, a looser start before a tight end); none agreed within 5 µV
+       with margin or saved CPU, so none is kept. Attempt 3: ``make test`` in two lanes
+       that start no more runs than there are cores. The runs and figures are in the
+       design notes, section "CPU of a CI run".
      - ``.ci/run`` on a clean clone
-     - open: a clean-clone run of the tree with the power-down entry bench took 55 min
-       44 s and 378.5 CPU-minutes on 8 cores that other runs shared, over both limits; on
-       the pending list
+     - open, out of reach: the clean-clone run of the commit "make test in two lanes that
+       start no more runs than there are cores" passed in 38 min 46 s and 215.3
+       CPU-minutes (378.5 before attempt 3); the offset seeds and the long runs of the whole
+       modulator (density, transfer, testmode, shorted, the drawn top and the entry bench)
+       printed 148 CPU-minutes, and with the model bench's four runs of the same modulator
+       (1,206 s of wall time, one core each) they come to about 168 before any other bench, so 160 cannot be met with every row,
+       corner, seed and fault; on the pending list
    * - R43
      - ``benches/comp.sp`` started qlo and qhi at 0, so a held clock with failed
        measures scored a decision time of 0.

@@ -44,103 +44,110 @@ generators, unit capacitors, pins and a row with the rail order that the script 
 
 ## Results
 
-The table below and the area table after it come from the CI run named next, before the
-compact top level, the redrawn ctrl, clkgen and comp, bias's two-finger mirrors and the
-power-down entry testbench. They have not been refreshed from the later clean-clone run of
-commit "Project rows ordered longest run first", which passed with every configuration
-SIGNOFF PASS in 55 min 44 s and 378.5 CPU-minutes. On this tree the drawn areas are clkgen
-6,755, ctrl 3,153, bias 1,607 and int2 20,448 µm², and the whole is 108,540 µm²
-(`signoff run signoff/top.toml --only drc,lvs`). The power-down current row now comes from
-the entry testbench, 0.041 µA at tt_1v80_27 on the drawn leaves.
-
-The figures below come from one run of `.ci/run` on a clean clone of the commit "make
-test: the corners file is no configuration, and each configuration's share of the cores is
-set in the shell, where its name is known". Each figure names its view:
+The figures below come from one run of `.ci/run` on a clean clone of the commit "make test
+in two lanes that start no more runs than there are cores", with an empty HOME. Every
+configuration ended SIGNOFF PASS. The run took 38 min 46 s of wall time on 8 cores and
+215.3 CPU-minutes, as `.ci/run` printed; both are over CI's limits of 30 minutes and 160
+CPU-minutes, and the pending list says so (see "CPU of a CI run" below). Each figure names
+its view:
 
 - drawn leaves: int1, int2, comp, clkgen, ctrl and bias each drawn in Magic and extracted
-  with capacitance only, joined by the SPICE level `spice/revsd.sp` with no wire load
-  between them (`signoff/revsd.toml`, and each block's own configuration);
+  with capacitance only, joined by the SPICE level `spice/revsd.sp` (`signoff/revsd.toml`,
+  and each block's own configuration, whose testbench loads its outputs with the drawn
+  top's wire from `benches/loads.inc`);
 - drawn whole: the top level `layout/revsd.tcl` extracted flat (`signoff/top.toml`);
-- schematic: the xschem and SPICE netlists with no layout, from `make schematic` run on a
-  fresh clone of the commit "Swing row met at 40.1 dB with the drawn leaves, so it leaves
-  the pending list", whose circuits are those of the drawn leaves. int2 and the level above
-  no longer carry estimated wire loads, since both are drawn;
 - model: `revsd/model.py` with its parameters from block runs at each corner (int1 and int2
   extracted, OTA1 and OTA2 from their schematics) and its noise terms estimated from
-  `.noise`.
+  `.noise`;
+- schematic: OTA1 and OTA2 from their xschem netlists in the stability and noise testbenches
+  of the same run. The last column holds the schematic figures of `make schematic` on a
+  fresh clone of the commit "Swing row met at 40.1 dB with the drawn leaves, so it leaves
+  the pending list", before clkgen gained PDS, bias its two-finger mirrors and OTA2 its
+  split CMFB sinks; it has not been rerun since.
 
-| figure | limit | drawn | schematic | view, corners |
+| figure | limit | this run | view, corners | schematic, earlier run |
 |---|---|---|---|---|
-| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 82.6 to 83.4 dB | | model, all three (tt_1v80_27 lowest) |
-| SNDR, stretch | ≥ 84 dB | 82.6 dB, not met | | model |
-| model against transistors, density at 0.25 V over 256 clocks | ≤ 1 % of span | 0 to 0.39 % | | model and drawn leaves, all three |
-| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 to 0.34 % (164, 164, 163 ones at tt, ss, ff) | 0.27 % (164 ones) at all three | drawn leaves |
-| the same at ss_1v62_m20 and 1.98 V | ≤ 1.5 % | 0.27 % (164 ones) | 0.27 % | drawn leaves |
-| the same on the drawn whole, from a supply ramp | ≤ 1.5 % | 0.27 to 0.34 % (164, 163, 163 ones at tt, ss, ff) | | drawn whole, all three |
-| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of span | 0.13 %, 0 %, 0.13 % | | drawn leaves, tt_1v80_27 |
-| TEST=10 density error against 5/8 | ≤ 2 % | 0 % (160 ones) at all three | 0 % (160 ones) at all three | drawn leaves |
-| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of span | 0 % (128 ones) at all three | | drawn leaves |
-| int1 input offset, 3σ about the mean over 30 seeds, reltol 1e-4 | ±6 mV | -3.24 to +3.46 mV (σ 1.12 mV) | -2.54 to +2.79 mV (σ 0.89 mV) | drawn leaves, tt_1v80_27 |
-| int1 input offset, stretch | ±3 mV | -3.24 to +3.46 mV, not met | met | drawn leaves, tt_1v80_27 |
-| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.36 to 0.62 µs | 0.29 to 0.53 µs | drawn leaves, all three, -20 to 85 °C |
-| int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.36 to 0.62 µs | | drawn leaves, all three, -20 to 85 °C |
-| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | 51.4 to 52.4 dB | drawn leaves, all three, -20 to 85 °C |
-| OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.1 dB | | drawn leaves, ss_1v62_m20 at 85 °C |
-| supply power, bench bias counted | ≤ 150 µW | 44.5 µW | 43.2 µW | drawn leaves, tt_1v80_27 |
-| the same on the drawn whole | | 44.9 µW (39.2 and 55.4 µW at ss and ff) | | drawn whole |
-| supply current in power-down, CLK running, bias off | ≤ 0.1 µA at tt | 0.031 µA (0.018 and 1.88 µA at ss and ff) | 0.013 µA | drawn leaves |
-| clocks from PD's release to both CMFB loops within 1 mV | ≤ 32 clocks | 6 to 9 | 5 to 8 | drawn leaves, all three |
-| the same, PD falling 0.5 µs before a CLK edge | ≤ 32 clocks | 8 | 8 | drawn leaves, tt_1v80_27 |
-| accepted time points a clock, density run | ≤ 180 | 130.3 to 131.5 | 113 to 123 | drawn leaves, all three (drawn whole 140 to 152) |
-| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 7 to 8 | | drawn leaves, all three |
-| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 13 to 17 | | drawn leaves, all three |
-| OTA1 lowest phase margin | ≥ 45° | | 64.4° | schematic, all three, -20 to 85 °C |
-| OTA2 lowest phase margin | ≥ 45° | | 65.6° | schematic, all three, -20 to 85 °C |
-| OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | | 8.3 to 9.8 µV | schematic, all three |
-| int2 settling to 0.1 %, `signoff/int2.toml` | ≤ 1.5 µs | 0.71 to 0.96 µs | | drawn int2, all three, -20 to 85 °C |
-| comparator decision with ±1 mV, `signoff/comp.toml` | ≤ 50 ns | 16.2 to 43.3 ns | | drawn comp, all three |
-| clkgen lowest non-overlap, `signoff/clkgen.toml` | ≥ 5 ns | 14.2 to 18.2 ns | | drawn clkgen, all three |
-| clkgen in and out of power-down: wrong levels, shortest P1 and P2D, lowest gap | 0, ≥ 1.90 µs, ≥ 5 ns | 0, 1.912 and 1.913 µs, 13.8 ns | | drawn clkgen, all three |
-| ctrl enables against the truth table, `signoff/ctrl.toml` | 0 wrong | 0 of 96 | | drawn ctrl, all three |
-| IB1 and IB2 against 1 µA, `signoff/bias.toml` | ≤ 10 % | 0.46 to 2.13 % | | drawn bias, all three |
-| capacitor centroids of int1 and int2 | ≤ 0.5 µm | 0.000 µm in both | | drawn int1 and int2 |
-| self-test testbench, failed checks | 0 | 0 of 30 cases | | RTL in Icarus |
-| self-test reset test, unknown outputs | 0 | 0 in 12,709 checks | | RTL in Icarus |
-| self-test flow on sky130hd, violations | 0 | 0 | | routed, OpenROAD flow |
-| self-test slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.838 ns and 0.262 ns (hold) | | routed, ss_100C_1v60 and ff_n40C_1v95 |
+| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 81.9 to 83.9 dB | model, all three (ff_1v98_85 lowest) | |
+| SNDR, stretch | ≥ 84 dB | 81.9 dB, not met | model | |
+| model against transistors, density at 0.25 V over 256 clocks | ≤ 1 % of span | 0 % at all three | model and drawn leaves | |
+| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 % (164 ones) at all three | drawn leaves | 0.27 % (164 ones) at all three |
+| the same at ss_1v62_m20 and 1.98 V | ≤ 1.5 % | 0.34 % (163 ones) | drawn leaves | 0.27 % |
+| the same on the drawn whole, from a supply ramp | ≤ 1.5 % | 0.27 to 0.34 % (164, 163, 163 ones at tt, ss, ff) | drawn whole, all three | |
+| transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of span | 0.13 %, 0 %, 0.13 % | drawn leaves, tt_1v80_27 | |
+| TEST=10 density error against 5/8 | ≤ 2 % | 0 % at all three | drawn leaves | 0 % (160 ones) at all three |
+| TEST=01 density error, -0.6 V on the pins | ≤ 1 % of span | 0 % at all three | drawn leaves | |
+| int1 input offset, 3σ about the mean over 30 seeds, reltol 1e-4 | ±6 mV | -2.97 to +3.15 mV (mean 0.09 mV, σ 1.02 mV) | drawn leaves, tt_1v80_27 | -2.54 to +2.79 mV (σ 0.89 mV) |
+| int1 input offset, stretch | ±3 mV | -2.97 to +3.15 mV, not met | drawn leaves, tt_1v80_27 | met |
+| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.36 to 0.63 µs | drawn leaves, all three, -20 to 85 °C | 0.29 to 0.53 µs |
+| int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.36 to 0.63 µs | drawn leaves, all three, -20 to 85 °C | |
+| OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | drawn leaves, all three, -20 to 85 °C | 51.4 to 52.4 dB |
+| OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.1 dB | drawn leaves, ss_1v62_m20 at 85 °C | |
+| supply power, bench bias counted | ≤ 150 µW | 44.4 µW (38.8 and 54.8 µW at ss and ff) | drawn leaves, tt_1v80_27 | 43.2 µW |
+| the same on the drawn whole | | 44.7 µW (39.0 and 55.3 µW at ss and ff) | drawn whole | |
+| supply current in power-down, entered from operation, CLK running, IBIAS off from one clock after PD rises | ≤ 0.1 µA at tt | 0.046 µA | drawn leaves, tt_1v80_27 | |
+| change of int1's and int2's differential outputs across 16 clocks of power-down, PD raised mid-P1 or mid-P2 | ≤ 5 mV | 0.057 mV and 2.89 mV | drawn leaves, tt_1v80_27 | |
+| phase edges or decisions moved by a 0.5 µs PD pulse | 0 | 0 | drawn leaves, tt_1v80_27 | |
+| clocks from PD's release (mid-P2) to both CMFB loops within 1 mV | ≤ 32 clocks | 7 to 8 | drawn leaves, all three | |
+| the same, PD falling 0.5 µs before a CLK edge | ≤ 32 clocks | 8 | drawn leaves, tt_1v80_27 | |
+| accepted time points a clock, density run | ≤ 180 | 128.9 to 133.9 | drawn leaves, all three (drawn whole 137.9 to 147.8) | |
+| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 2 to 13 | drawn leaves, all three | |
+| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 12 to 30 (30 at ff_1v98_85 from VDD) | drawn leaves, all three | |
+| OTA1 lowest phase margin | ≥ 45° | 64.4° | schematic, all three, -20 to 85 °C | 64.4° |
+| OTA2 lowest phase margin | ≥ 45° | 65.0° | schematic, all three, -20 to 85 °C | 65.6° |
+| OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | 8.3 to 9.8 µV | schematic, all three | 8.3 to 9.8 µV |
+| int2 settling to 0.1 %, `signoff/int2.toml` | ≤ 1.5 µs | 0.83 to 1.09 µs | drawn int2, all three, -20 to 85 °C | |
+| comparator decision with ±1 mV, `signoff/comp.toml` | ≤ 50 ns | 16.2 to 43.4 ns | drawn comp, all three | |
+| clkgen lowest non-overlap, `signoff/clkgen.toml` | ≥ 5 ns | 13.3 to 19.2 ns | drawn clkgen, all three | |
+| clkgen in and out of power-down: wrong levels, shortest P2D and P1, lowest gap, wrong starts | 0, ≥ 1.90 µs, ≥ 5 ns, 0 | 0, 1.915 and 1.912 µs, 13.4 ns, 0 | drawn clkgen, all three | |
+| ctrl enables against the truth table, `signoff/ctrl.toml` | 0 wrong | 0 | drawn ctrl, all three | |
+| IB1 and IB2 against 1 µA, `signoff/bias.toml` | ≤ 10 % | 0.42 to 2.16 % | drawn bias, all three | |
+| capacitor centroids of int1 and int2 | ≤ 0.5 µm | 0.000 µm in both | drawn int1 and int2 | |
+| self-test testbench, failed checks | 0 | 0 | RTL in Icarus | |
+| self-test reset test, unknown outputs | 0 | 0 | RTL in Icarus | |
+| self-test flow on sky130hd, violations | 0 | 0 | routed, OpenROAD flow | |
+| self-test slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.838 ns and 0.262 ns (hold) | routed, ss_100C_1v60 and ff_n40C_1v95 | |
 
-Every configuration in `signoff/` ends SIGNOFF PASS: int1, int2, comp, clkgen, ctrl,
-bias and top with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
-match, and revsd with every row met at every corner. The six planted faults fail their
-checks: an OTA1 sizing slip (noise row), a decode slip drawn in ctrl's schematic and layout
-(model against transistors), a window compare slip in the self-test (logic testbench), the
-dummy straps left out of int1 and one Cint unit of int2 drawn with its plates swapped (LVS
-of int1 and int2), and int2's inputs crossed in the top level's wiring (LVS of the top). The
-stretch rows for SNDR and offset are printed and missed on the drawn leaves; the offset stretch is met on the schematic. The pending list, which CI
-prints, holds clkgen's current at the fast corner, 2.0 µA against the plan's 1 µA, the CI
-wall time below, and three rows where sign-off itself does not serve the design (their reasons start with
-`tool:`).
+Every configuration in `signoff/` ends SIGNOFF PASS: int1, int2, comp, clkgen, ctrl, bias
+and top with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
+match, top within its area goal, and revsd with every row met at every corner. The six
+planted faults fail their checks: an OTA1 sizing slip (noise row), a decode slip drawn in
+ctrl's schematic and layout (model against transistors at typical), a window compare slip
+in the self-test (logic testbench), the dummy straps left out of int1 and one Cint unit of
+int2 drawn with its plates swapped (LVS of int1 and int2), and int2's inputs crossed in the
+top level's wiring (LVS of the top). The stretch rows for SNDR and offset are printed and
+missed. The pending list, which CI prints, holds clkgen's current at the fast corner
+(2.14 µA against the plan's 1 µA), CI's wall time and CPU, and three rows where sign-off
+itself does not serve the design (their reasons start with `tool:`).
 
 | block | area | extracted wiring |
 |---|---|---|
-| int1 | 43,504 µm² | 2,449 fF |
-| int2 | 20,551 µm² | 1,158 fF |
+| int1 | 43,504 µm² | 2,455 fF |
+| int2 | 20,448 µm² | 1,167 fF |
 | comp | 7,037 µm² | 462 fF |
-| clkgen | 4,948 µm² | 429 fF |
-| ctrl | 3,553 µm² | 316 fF |
-| bias | 1,068 µm² | 79 fF |
-| revsd, the whole | 176,187 µm² (278.6 × 632.4 µm) | 5,988 fF |
+| clkgen | 6,755 µm² | 445 fF |
+| ctrl | 3,153 µm² | 248 fF |
+| bias | 1,607 µm² | 132 fF |
+| revsd, the whole | 108,543 µm² (288.9 × 375.7 µm) | 5,594 fF |
 
 The whole is pictured in `doc/revsd_layout.png` (drawn whole) and int1 in
-`doc/int1_layout.png`. The blocks take 80,661 µm² of the whole; the rest is the channel of
-trunks between the logic and the integrators and the space beside the logic column.
+`doc/int1_layout.png`. The blocks take 82,504 µm², and the whole is 1.32 times their sum
+against the goal of at most 1.4 times in `signoff/top.toml`.
 
-The whole CI run took 48 minutes 49 seconds of wall time on 8 cores with the machine to
-itself, over the 30 minutes that CI aims at, and it is on the pending list. `signoff run
-signoff/revsd.toml` took 37 minutes in its rows and 11 in its faults, beside the other
-configurations. The 30 offset seeds at reltol 1e-4 are the largest share: about 38,000
-accepted time points and 130 to 228 CPU-seconds a seed in this run, against 130 points a clock in the
-density run. The density run at tt_1v80_27 took 332 CPU-seconds for its 296 clocks.
+### CPU of a CI run
+
+`make test` runs `signoff/revsd.toml` on all cores but two and the other configurations one
+after another on the two that are left, so that no more ngspice runs start than there are
+cores: runs that share a core cost up to 1.6 times the CPU. In the run above the side lane
+ended 14 minutes after the start, revsd's rows after about 32 minutes and its faults at
+38.8 minutes, the model fault last and alone for its last 6.7 minutes, while 2 cores stood
+idle from the 14th minute on. The long decks printed their own
+CPU: the 30 offset seeds 3,742 CPU-seconds (about 125 a seed), density's five runs 1,506,
+the top's three 876, testmode's three 868, shorted's three 862, transfer's three 712 and
+the entry testbench's two 332, 148 CPU-minutes in all; the model testbench's four runs, one
+core each, took 1,206 s of wall time more. The run before the two lanes, on the commit "Project
+rows ordered longest run first", took 55 min 44 s and 378.5 CPU-minutes with 23 runs
+started at once. The tolerances that were tried in the offset and density decks and
+rejected are in the design notes, section "CPU of a CI run".
 
 ## Use
 
