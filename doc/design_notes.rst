@@ -372,8 +372,12 @@ CPU of a CI run
    The tolerance is switched in ``.control`` (``stop when``, ``option``, ``resume``). A
    looser start leaves int1's output 1.2 to 1.9 mV off at the 32nd clock, against 0.03 to
    0.06 mV at reltol 1e-4 throughout, and that error reaches the OTA1 input through A0;
-   no tail at reltol 1e-4 brings it back, so none of these agrees within 5 µV with a
-   margin that 30 seeds would keep, and the deck stays at reltol 1e-4 throughout. On
+   no tail at reltol 1e-4 brings it back. The start at reltol 3e-4 agreed within 3.6 µV
+   and the switch after 28 clocks within 4.8 µV on these three seeds, five to seven times
+   the error of reltol 1e-4 throughout, and no more than three seeds were tried. Either
+   would save about 25 to 40 of the 62 CPU-minutes of the seeds (two-lane run below),
+   which leaves CI over 160 CPU-minutes, so the deck stays at reltol 1e-4 throughout, as
+   R20 set it. On
    6 clocks of seed 1 at reltol 1e-4, itl4 at 5, 30 and 100 left the counts unchanged
    (1,218 rejected points, all rejected for truncation error), ``method=gear`` took 22,622
    iterations against 18,004, and xmu 0.3 took 18,545.

@@ -434,8 +434,10 @@ Review of the drawn modulator
        typical alone, the project rows ordered longest first; ``.ci/run`` prints its
        CPU-minutes. Attempt 2: each long deck's CPU read from the CI run, and the offset
        and density decks' tolerances tried against reltol 1e-5 (trtol, gear, itl4, xmu,
-       chgtol, a larger step, a looser start before a tight end); none agreed within 5 µV
-       with margin or saved CPU, so none is kept. Attempt 3: ``make test`` in two lanes
+       chgtol, a larger step, a looser start before a tight end); each moved the figures
+       or saved no CPU, except a looser start, which agreed within 3.6 to 4.8 µV on three
+       seeds, five to seven times reltol 1e-4's error, and would leave CI over 160
+       CPU-minutes, so none is kept. Attempt 3: ``make test`` in two lanes
        that start no more runs than there are cores. The runs and figures are in the
        design notes, section "CPU of a CI run".
      - ``.ci/run`` on a clean clone
