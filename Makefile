@@ -95,9 +95,10 @@ window: netlist gds venv
 	$(PYTHON) -m revsd.window $(foreach corner,$(MODEL_CORNERS),build/signoff/revsd.sim.model/spec/model/$(corner)/parameters.json)
 
 # the configurations in two lanes that together start no more ngspice runs than there are
-# cores, because runs that share a core cost up to 1.6 times the CPU: revsd with all cores
-# but two, and the others one after another on the two, the drawn top first. The log of
-# every configuration is printed, and any that fails fails the target.
+# cores (an offset seed took 263 to 326 CPU-s with 23 runs started on 8 cores, about 125
+# with 8): revsd with all cores but two, and the others one after another on the two, the
+# drawn top first. The log of every configuration is printed, and any that fails fails the
+# target.
 CORES ?= $(shell nproc)
 SIDE := $(filter-out revsd,$(patsubst signoff/%.toml,%,$(CONFIGS)))
 SIDE_ORDER := $(filter top,$(SIDE)) $(filter-out top,$(SIDE))

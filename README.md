@@ -137,7 +137,8 @@ against the goal of at most 1.4 times in `signoff/top.toml`.
 
 `make test` runs `signoff/revsd.toml` on all cores but two and the other configurations one
 after another on the two that are left, so that no more ngspice runs start than there are
-cores: runs that share a core cost up to 1.6 times the CPU. In the run above the side lane
+cores: an offset seed took 263 to 326 CPU-seconds with 23 runs started on 8 cores, and
+about 125 with 8. In the run above the side lane
 ended 14 minutes after the start, revsd's rows after about 32 minutes and its faults at
 38.8 minutes, the model fault last and alone for its last 6.7 minutes, while 2 cores stood
 idle from the 14th minute on. The long decks printed their own
