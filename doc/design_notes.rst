@@ -205,8 +205,8 @@ Power-down cut the OTA bias before the phases stopped
    clkgen's synchronised PDS. The entry bench (``benches/pdentry.sp``) raises PD mid-P1
    and mid-P2 of a running loop at tt_1v80_27 beside a twin that runs on, and int1 and
    int2 moved 0.057 and 2.89 mV across 16 held clocks in the clean-clone CI run of the
-   commit "make test in two lanes that start no more runs than there are cores". The bench bias current must stay on
-   until clkgen has taken PD: cut at PD's rise in a hand run, int2 moved 228.7 mV and int1
+   commit "make test in two lanes that start no more runs than there are cores". The
+   bench bias current must stay on until clkgen has taken PD: cut at PD's rise in a hand run, int2 moved 228.7 mV and int1
    1.39 mV, so the decks keep it on for one clock after PD rises.
 
 Power-down current by block
@@ -316,8 +316,8 @@ CPU of a CI run
 
 
    Where the CPU of a CI run goes. The clean-clone run of the commit "Project rows ordered
-   longest run first" (378.5 CPU-minutes) printed each long deck's own CPU (``cpu_s``): the 30 offset seeds 7,890
-   CPU-s (263 to 326 a seed), the drawn top's three runs 2,274, density's five 2,203,
+   longest run first" (378.5 CPU-minutes) printed each long deck's own CPU (``cpu_s``):
+   the 30 offset seeds 7,890 CPU-s (263 to 326 a seed), the drawn top's three runs 2,274, density's five 2,203,
    transfer's three 1,234, testmode's three 1,193, shorted's three 1,100 and the entry
    bench's two 389, together 271 CPU-minutes. The rest (the model bench at three corners
    and its fault, gain, settle, start-up, swing, power-up, the block benches, the flow,
@@ -325,19 +325,22 @@ CPU of a CI run
    The counts set the floor: 18 whole-modulator runs of 256 clocks (density, transfer,
    testmode, shorted, and the model bench at three corners and under its fault; the
    density and model runs counted 212,000 to 250,000 Newton iterations), the top's three
-   flat runs (240,000 to 261,000 iterations) and the 30 offset seeds (about 17,100
-   accepted points each). In the two-lane run below these came to about 168 CPU-minutes
+   flat runs (240,000 to 261,000 iterations), the entry bench's two runs of two modulators
+   and the 30 offset seeds (about 17,100 accepted points each). In the two-lane run below
+   these came to about 168 CPU-minutes
    before any other bench, so 160 CPU-minutes cannot be met with every row, corner, seed
    and fault that stands. It stays on the pending list.
 
    Shared cores cost CPU. The 6-clock offset deck (18,004 iterations) took 29.8 CPU-s
    alone, and 31.3 to 47.9 CPU-s in four runs of the same counts beside other runs on
-   7 of the 8 cores; an offset seed took 193 to 209 CPU-s with eight seeds on the 8 cores
-   and 263 to 326 in CI, where the configurations started 23 runs at once. ``make test`` now runs revsd with all cores but
-   two and the other configurations one after another on those two. The clean-clone run of
+   7 of the 8 cores; an offset seed took 193 to 209 CPU-s with eight seeds on the 8 cores,
+   and 263 to 326 in CI, where the configurations started 23 runs at once. ``make test``
+   now runs revsd with all cores but two and the other configurations one after another
+   on those two. The clean-clone run of
    the commit "make test in two lanes that start no more runs than there are cores" then
    took 215.3 CPU-minutes and 38 min 46 s, against 378.5 and 55 min 44 s. Its long decks
-   printed 148 CPU-minutes (offset seeds 3,742 CPU-s, about 125 a seed; density 1,506;
+   printed 148 CPU-minutes (offset seeds 3,742 CPU-s, about 125 a seed beside the other
+   decks; density 1,506;
    top 876; testmode 868; shorted 862; transfer 712; entry bench 332), and the model
    bench's three runs and its fault's took 1,206 s of wall time between them (261 to 395
    s each), one core each. The side lane ended after 14 minutes, so 2 cores stood idle
@@ -377,14 +380,13 @@ CPU of a CI run
    the error of reltol 1e-4 throughout, and no more than three seeds were tried. Either
    would save about 25 to 40 of the 62 CPU-minutes of the seeds (two-lane run below),
    which leaves CI over 160 CPU-minutes, so the deck stays at reltol 1e-4 throughout, as
-   R20 set it. On
-   6 clocks of seed 1 at reltol 1e-4, itl4 at 5, 30 and 100 left the counts unchanged
-   (1,218 rejected points, all rejected for truncation error), ``method=gear`` took 22,622
-   iterations against 18,004, and xmu 0.3 took 18,545.
+   R20 set it. On 6 clocks of seed 1 at reltol 1e-4, itl4 at 5, 30 and 100 left the
+   counts unchanged (18,004 iterations, 1,218 rejected points), ``method=gear`` took
+   22,622 iterations, and xmu 0.3 took 18,545.
 
-   Where the points go. 90 % of a clock's points fall in the 70 ns after each CLK edge,
-   where the phases change (P2 falls 22 ns after CLK rises, P2D 32 ns, P1 rises 49 ns,
-   P1D 59 ns). With clkgen replaced by ideal phase sources of 1 ns edges, the same
+   Where the points go. On those 6 clocks, 2,506 of the 2,695 points after the first
+   clock (93 %) fall in the 195 ns after a CLK edge, where the phases change (P2 falls
+   22 ns after CLK rises, P2D 32 ns, P1 rises 49 ns, P1D 59 ns). With clkgen replaced by ideal phase sources of 1 ns edges, the same
    6 clocks took 29 % fewer iterations at reltol 1e-4 but 31 % more at the default
    tolerance, so a clkgen redrawn for CPU would help the offset deck and not the long
    runs. At the default tolerance, chgtol 1e-13 saved 18 % of the iterations but moved

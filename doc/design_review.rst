@@ -437,8 +437,8 @@ Review of the drawn modulator
        chgtol, a larger step, a looser start before a tight end); each moved the figures
        or saved no CPU, except a looser start, which agreed within 3.6 to 4.8 µV on three
        seeds, five to seven times reltol 1e-4's error, and would leave CI over 160
-       CPU-minutes, so none is kept. Attempt 3: ``make test`` in two lanes
-       that start no more runs than there are cores. The runs and figures are in the
+       CPU-minutes, so none is kept. Attempt 3: ``make test`` in two lanes that start no
+       more runs than there are cores. The runs and figures are in the
        design notes, section "CPU of a CI run".
      - ``.ci/run`` on a clean clone
      - open, out of reach: the clean-clone run of the commit "make test in two lanes that
@@ -446,8 +446,9 @@ Review of the drawn modulator
        CPU-minutes (378.5 before attempt 3); the offset seeds and the long runs of the whole
        modulator (density, transfer, testmode, shorted, the drawn top and the entry bench)
        printed 148 CPU-minutes, and with the model bench's four runs of the same modulator
-       (1,206 s of wall time, one core each) they come to about 168 before any other bench, so 160 cannot be met with every row,
-       corner, seed and fault; on the pending list
+       (1,206 s of wall time, one core each) they come to about 168 before any other
+       bench, so 160 cannot be met with every row, corner, seed and fault; on the pending
+       list
    * - R43
      - ``benches/comp.sp`` started qlo and qhi at 0, so a held clock with failed
        measures scored a decision time of 0.

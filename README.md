@@ -82,7 +82,7 @@ its view:
 | int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.36 to 0.63 µs | drawn leaves, all three, -20 to 85 °C | |
 | OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | drawn leaves, all three, -20 to 85 °C | 51.4 to 52.4 dB |
 | OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.1 dB | drawn leaves, ss_1v62_m20 at 85 °C | |
-| supply power, bench bias counted | ≤ 150 µW | 44.4 µW (38.8 and 54.8 µW at ss and ff) | drawn leaves, tt_1v80_27 | 43.2 µW |
+| supply power, bench bias counted | ≤ 150 µW at tt | 44.4 µW (38.8 and 54.8 µW at ss and ff) | drawn leaves, all three | 43.2 µW |
 | the same on the drawn whole | | 44.7 µW (39.0 and 55.3 µW at ss and ff) | drawn whole | |
 | supply current in power-down, entered from operation, CLK running, IBIAS off from one clock after PD rises | ≤ 0.1 µA at tt | 0.046 µA | drawn leaves, tt_1v80_27 | |
 | change of int1's and int2's differential outputs across 16 clocks of power-down, PD raised mid-P1 or mid-P2 | ≤ 5 mV | 0.057 mV and 2.89 mV | drawn leaves, tt_1v80_27 | |
@@ -138,11 +138,10 @@ against the goal of at most 1.4 times in `signoff/top.toml`.
 `make test` runs `signoff/revsd.toml` on all cores but two and the other configurations one
 after another on the two that are left, so that no more ngspice runs start than there are
 cores: an offset seed took 263 to 326 CPU-seconds with 23 runs started on 8 cores, and
-about 125 with 8. In the run above the side lane
-ended 14 minutes after the start, revsd's rows after about 32 minutes and its faults at
-38.8 minutes, the model fault last and alone for its last 6.7 minutes, while 2 cores stood
-idle from the 14th minute on. The long decks printed their own
-CPU: the 30 offset seeds 3,742 CPU-seconds (about 125 a seed), density's five runs 1,506,
+about 125 with 8 runs. In the run above the side lane ended 14 minutes after the start,
+revsd's rows after about 32 minutes and its faults at 38.8 minutes, the model fault last
+and alone for its last 6.7 minutes, while 2 cores stood idle from the 14th minute on. The
+long decks printed their own CPU: the 30 offset seeds 3,742 CPU-seconds (about 125 a seed), density's five runs 1,506,
 the top's three 876, testmode's three 868, shorted's three 862, transfer's three 712 and
 the entry testbench's two 332, 148 CPU-minutes in all; the model testbench's four runs, one
 core each, took 1,206 s of wall time more. The run before the two lanes, on the commit "Project
