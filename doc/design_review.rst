@@ -447,8 +447,9 @@ Review of the drawn modulator
        modulator (density, transfer, testmode, shorted, the drawn top and the entry bench)
        printed 148 CPU-minutes, and with the model bench's four runs of the same modulator
        (1,206 s of wall time, one core each) they come to about 168 before any other
-       bench, so 160 cannot be met with every row, corner, seed and fault; on the pending
-       list
+       bench, so 160 cannot be met with every row, corner, seed and fault; a second
+       clean-clone run of the same testbenches took 42 min 59 s and 251.9 CPU-minutes; on
+       the pending list
    * - R43
      - ``benches/comp.sp`` started qlo and qhi at 0, so a held clock with failed
        measures scored a decision time of 0.

@@ -147,7 +147,10 @@ the entry testbench's two 332, 148 CPU-minutes in all; the model testbench's fou
 core each, took 1,206 s of wall time more. The run before the two lanes, on the commit "Project
 rows ordered longest run first", took 55 min 44 s and 378.5 CPU-minutes with 23 runs
 started at once. The tolerances that were tried in the offset and density decks and
-rejected are in the design notes, section "CPU of a CI run".
+rejected are in the design notes, section "CPU of a CI run". A second clean-clone run, of the commit "Review of
+the CI-CPU change" (the same testbenches, with only documents changed), also passed, in
+42 min 59 s and 251.9 CPU-minutes: the same work varied by 17 % in CPU between the two runs
+on this machine.
 
 ## Use
 
