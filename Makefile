@@ -49,7 +49,7 @@ schematic: netlist gds venv
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: netlist gds venv
-	signoff sim benches/crossings.toml stab1 stab2 settle offset powerup $(if $(JOBS),-j $(JOBS))
+	signoff sim benches/crossings.toml stab1 stab2 settle offset powerup startup $(if $(JOBS),-j $(JOBS))
 
 testmode: netlist gds venv
 	signoff sim signoff/revsd.toml shorted testmode -j $(or $(JOBS),6)

@@ -1,12 +1,12 @@
 * common-mode settling of both loops, judged against clocks with the same bit history
 * in: cm1, cm2 and bits, one entry a clock, clocks and span; out: settled, drift_uv,
-* ripple_mv, matches, wp1 and wp2
+* ripple_mv, matches, unjudged, wp1 and wp2
 
 * the idle pattern moves each common mode by up to 13 mV from one clock to the next and
 * mixes periods of 4, 6, 8 or 10 clocks, so a mean over any fixed span wanders by about
 * 1 mV with the mix, and at tt_1v80_27 the whole pattern repeats only every 22 clocks.
 * Each clock is compared instead with the clocks of the last span whose last four
-* decisions were the same, and a clock with no such partner counts as unsettled.
+* decisions were the same; a clock with no such partner is judged as below.
 let history = vector(clocks)
 let k = 0
 while k < clocks
@@ -48,10 +48,11 @@ while k < ref_mid
 end
 echo "matches = $&matches"
 
-* settled after the last clock with no partner within 1 mV in the reference span
-let settled = ref_lo
-let k = ref_lo - 1
-while k >= 0
+* each clock before the reference span against its partners there; 1 kV marks a clock
+* whose last four decisions never recur in the span
+let best_k = vector(ref_lo)
+let k = 0
+while k < ref_lo
   let best = 1e3
   let j = ref_lo
   while j < clocks
@@ -66,13 +67,38 @@ while k >= 0
     end
     let j = j + 1
   end
-  if best > 1m
+  let best_k[k] = best
+  let k = k + 1
+end
+
+* settled after the last clock outside 1 mV of its partners. A clock with no partner has
+* no working point to be judged against: as inside the span, it is not judged when the
+* clock before it lies within 1 mV, since the loops' error falls from clock to clock, and
+* it counts as unsettled otherwise
+let settled = ref_lo
+let unjudged = 0
+let k = ref_lo - 1
+while k >= 0
+  let inside = 0
+  if best_k[k] <= 1m
+    let inside = 1
+  end
+  if best_k[k] > 1
+    if k > 0
+      if best_k[k - 1] <= 1m
+        let inside = 1
+        let unjudged = unjudged + 1
+      end
+    end
+  end
+  if inside = 0
     let settled = k + 1
     break
   end
   let settled = k
   let k = k - 1
 end
+echo "unjudged = $&unjudged"
 
 * working point and ripple over the reference span, for the offset check and the log
 let wp1 = mean(cm1[ref_lo, clocks - 1])

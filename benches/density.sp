@@ -3,6 +3,7 @@
 * between the two decides the count
 .param vin=0.25 test1=0 test0=0 warmup=32 count=256 cmfb_start=0.65 pd_clocks=8 pd_lead={tclk/4} pd_enter=0
 .include benches/modulator.inc
+.include benches/start.inc
 
 * the release ahead of its CLK edge, for .control
 vplead plead 0 {pd_lead}

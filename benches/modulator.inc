@@ -60,10 +60,8 @@ xdut vinp vinn vrefp vrefn vcm clk pd test1 test0 ibias dout vdd vss revsd cmfb_
 * next stage: the self-test counter's input and routing
 cdout dout 0 50f
 
-* start state: integrators at zero differential, cmfb nodes near their working point
-.ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}
-.ic v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm}
-.ic v(xdut.xint2.vgp)={1.8 - vdd/2} v(xdut.xint2.vgn)={1.8 - vdd/2}
+* the comparator latch starts from a known state; the integrators' start state is in
+* benches/start.inc
 .ic v(dout)=0 v(xdut.qb)={vdd}
 
 * timing and input for .control, which cannot read parameters

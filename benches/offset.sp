@@ -1,6 +1,7 @@
 * int1 input-referred offset with TEST=01, 32 clocks from the start state
 .param vin=0 test1=0 test0=1 warmup=0 count=32 cmfb_start=0.65 pd_clocks=0 pd_lead=0 pd_enter=0
 .include benches/modulator.inc
+.include benches/start.inc
 
 * the offset is a millivolt between two nodes near 0.9 V, which the default tolerance
 * blurs by about 0.4 mV

@@ -2,6 +2,7 @@
 .param vin=0.25 test1=0 test0=0 warmup=0 count=0 cmfb_start=0.65 pd_clocks=0 pd_lead=0
 .param pd_enter=9.75 pd_phase=0.25
 .include benches/modulator.inc
+.include benches/start.inc
 
 * the changes read are below a millivolt on nodes near 0.9 V. reltol 1e-4 reads int2's
 * within 0.06 mV of reltol 1e-5, where 1e-3 with chgtol 1e-16 reads it 0.4 mV low.

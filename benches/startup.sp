@@ -2,6 +2,16 @@
 .param vin=0 test1=0 test0=0 warmup=0 count=64 cmfb_start={rail*vdd} pd_clocks=0 pd_lead=0 pd_enter=0
 .include benches/modulator.inc
 
+* start state: the integrator outputs at the other rail, where a cmfb node at this rail
+* drives them, at zero differential; the OTA inputs at their working points
+.ic v(xdut.x1p)={(1 - rail)*vdd} v(xdut.x1n)={(1 - rail)*vdd}
+.ic v(xdut.x2p)={(1 - rail)*vdd} v(xdut.x2n)={(1 - rail)*vdd}
+.ic v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm}
+.ic v(xdut.xint2.vgp)={1.8 - vdd/2} v(xdut.xint2.vgn)={1.8 - vdd/2}
+
+* the default reltol of 1e-3 left steps of 1 to 2.5 mV in the settled common modes at
+* ff_1v98_85, as large as the 1 mV band; 1e-4 leaves under 0.1 mV
+.option reltol=1e-4
 .tran 20n {tstop}
 
 .control

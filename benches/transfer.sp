@@ -1,6 +1,7 @@
 * revsd transfer at the dc input {vin}, 256 clocks after 16 warm-up clocks
 .param test1=0 test0=0 warmup=16 count=256 cmfb_start=0.65 pd_clocks=0 pd_lead=0 pd_enter=0
 .include benches/modulator.inc
+.include benches/start.inc
 
 .tran 200n {tstop}
 

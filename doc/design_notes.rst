@@ -49,7 +49,8 @@ OTA1 settling depended on the CMFB start state
    moves the output common mode by (1 + C_gate/2C_sense)·Δ. With 8/16 sinks at 2 µA the
    working point was 0.742 V at ss_1v62_m20, the outputs sat 0.2 to 0.3 V high at -20 °C
    and the step took 2.49 µs. The sinks are now 18/7 at 3 µA, which puts the working
-   point at 0.57 to 0.66 V, and the sense capacitors are 9 × 9 µm.
+   point at 0.57 to 0.66 V, and the sense capacitors were made 9 × 9 µm (now 14 × 14 µm,
+   see "int1's common mode held near the top rail at slow devices and low MIM").
 
 Mirror pole set the offset floor of OTA1
    At a fixed current density the mirrors' share of the input-referred offset and
@@ -82,12 +83,54 @@ CMFB start-up from the VDD rail after the OTA1 resize
    for power-up) that follow the same last four comparator decisions, and a clock
    counts as settled when one of them lies within 1 mV on both loops. The first half of
    the span is held to its second half in the same way for drift, and a clock with no
-   such partner counts as unsettled. With both changes, ``signoff sim
+   such partner counted as unsettled (see "Start-up bench started from a state that a
+   cmfb node at the rail does not give" for how it is judged now). With both changes, ``signoff sim
    signoff/revsd.toml startup`` reads 13 to 16 clocks and the power-up bench 7 to 8
    clocks at the three corners (int1 extracted).
 
+int1's common mode held near the top rail at slow devices and low MIM
+   At ss devices, 1.62 V and -20 °C with the MIM and resistors low, the start-up bench
+   from the cmfb nodes at 0 V, with the integrator outputs at the top rail where such a
+   cmfb node drives them, read 64 clocks, never settled, and int1's common mode stayed
+   at 1.34 to 1.59 V (schematic, the crossings configuration). A run from the operating
+   point with the cmfb nodes held at 0 V shows the state: at the end of each P2 OTA1's
+   output common mode was 1.34 to 1.43 V with cmfb at 0.63 V, 25 mV under its working
+   point; in P1 the refresh capacitors pulled the outputs down, the integrating
+   capacitors took OTA1's inputs down to 0.3 V with them, the tail starved, and cmfb
+   followed the outputs to 0.49 V. Against about 2 pF of sink gate, the 9 × 9 µm sense
+   capacitors passed 0.20 of the next P2's rise onto cmfb, so the outputs reached the
+   rail before cmfb reached its working point, and the integrating capacitors kept the
+   charge that brought the state back. The sense capacitors are now 14 × 14 µm and pass
+   0.37 of a step; in the same run P2 ends at 1.33 V and lower from the third clock
+   on, and the start-up bench reads 16 and 18 clocks from the two rails at that
+   crossing. 12 × 12 µm also brought the case to 15 clocks on the drawn leaves, at the
+   default tolerance; 14 × 14 is the largest that fits the row of CMFB capacitors
+   without moving it, and was kept for margin. On the drawn whole at the same corner,
+   two starts read 64 clocks with 9 × 9 µm (the cmfb nodes held at 0 V with TEST=00, and
+   an operating point with no initial condition and TEST=01); with 14 × 14 µm these two
+   and the cmfb nodes at 0 V with TEST=01 and -0.6 V on the pins are within 50 mV of
+   VDD/2 by clock 10 and within 1 mV after 16 clocks.
+
 Benches
 -------
+
+Start-up bench started from a state that a cmfb node at the rail does not give
+   The start-up bench set the cmfb nodes at a rail but kept the whole-modulator start
+   state, the integrator outputs at VDD/2 and OTA1's inputs at VCM, so it read 18 clocks
+   at ss devices with the MIM low where the loop stuck (above). It now starts the outputs
+   at the other rail, where a cmfb node at this rail drives them, at zero differential
+   and with the OTA inputs at their working points; the other whole-modulator decks take
+   their start state from ``benches/start.inc``. From that start ff_1v98_85 read 64
+   clocks on a loop that had settled: at the default reltol of 1e-3 the settled common
+   modes stepped by 1 to 2.5 mV on single clocks, as much as the band. The bench runs at
+   reltol 1e-4, where the same run drifts 47 µV and reads 18 clocks, for 2.6 times the
+   Newton iterations; 3e-4 drifted 187 and 285 µV from the two rails. One run at
+   ss_1v62_m20 from VDD then read 33 clocks, because clock 31 followed the run's only
+   three ones in a row, a history that never recurs in the reference span. Such a clock
+   has no working point to be judged against: as the drift check already does inside the
+   span, it is left out when the clock before it lies within 1 mV, since the loops' error
+   falls from clock to clock, and it counts as unsettled otherwise. The bench prints how
+   many clocks it left out (``unjudged``).
 
 Transient run twice
    A deck with ``.meas`` cards and a ``.control`` block that calls ``run`` made
@@ -610,11 +653,15 @@ Crossings
 ---------
 
 Each block's shortest bench was run once, outside CI, at the crossings of the supply,
-temperature and passive ranges with ``make crossings JOBS=2`` (``benches/crossings.toml``)
-on this tree's OTA1. int1 is its schematic there, without wiring estimates, because the
-estimates now come from its extracted layout. The offset figures are nominal runs with
-no mismatch. The 32-clock offset deck and the power-up deck stand for clkgen, ctrl, comp
-and bias, which run only inside the whole modulator. Every case meets its row.
+temperature and passive ranges with ``make crossings JOBS=8`` (``benches/crossings.toml``)
+on this tree's circuits, with the 14 × 14 µm CMFB sense capacitors of OTA1. Every block
+is its schematic there, int1 without wiring estimates, because the estimates now come
+from its extracted layout. The offset figures are nominal runs with no mismatch. The
+32-clock offset deck and the power-up deck stand for clkgen, ctrl, comp and bias, which
+run only inside the whole modulator. The start-up row (from the cmfb nodes at 0 V and at
+VDD) runs at slow devices against the low MIM, where OTA1's common-mode loop stuck with
+the 9 × 9 µm sense capacitors (64 clocks from 0 V; see "int1's common mode held near the
+top rail at slow devices and low MIM"). Every case meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -625,34 +672,40 @@ and bias, which run only inside the whole modulator. Every case meets its row.
      - settle ts (µs)
      - offset (mV)
      - power-up (clocks)
+     - start-up (clocks)
    * - ss devices, -20 °C, 1.98 V
-     - 66.1
-     - 62.0
-     - 0.502
-     - 1.83
-     - 22
-   * - ff devices, 85 °C, 1.62 V
      - 65.9
-     - 69.1
-     - 0.381
-     - -0.30
-     - 24
+     - 61.1
+     - 0.565
+     - 0.001
+     - 8
+     - not run
+   * - ff devices, 85 °C, 1.62 V
+     - 65.5
+     - 69.3
+     - 0.348
+     - -0.014
+     - 7
+     - not run
    * - ff devices, -20 °C, 1.98 V
-     - 64.5
-     - 67.7
-     - 0.390
-     - -0.51
-     - 24
-   * - ss devices, MIM and resistors low
-     - 63.7
-     - 68.6
-     - 0.421
+     - 64.4
+     - 67.2
+     - 0.415
+     - 0.001
+     - 3
+     - not run
+   * - ss devices, -20 °C, 1.62 V, MIM and resistors low
+     - 67.5
+     - 68.9
+     - 0.485
      - not run
      - not run
-   * - ff devices, MIM and resistors high
-     - 67.3
-     - 64.0
-     - 0.459
+     - 16 and 18
+   * - ff devices, 85 °C, 1.98 V, MIM and resistors high
+     - 61.8
+     - 63.0
+     - 0.363
+     - not run
      - not run
      - not run
 

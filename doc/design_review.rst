@@ -175,9 +175,9 @@ covering run, and the figures are those of the CI run named in the README.
        because the kit's nfet models carry no voff mismatch term.
      - blocking
      - Tail at 6 µA, input pair 120/2, mirrors 15/2, sinks 18/7, tail 36/7 from a 6/7
-       reference, CMFB sense capacitors 9 × 9 µm. The mirror stops at 15/2 because its
-       pole must stay near three times the P1 crossover, and the larger pair lowers that
-       crossover. σ = 1.50 mV at tt_1v80_27 on the schematic.
+       reference, CMFB sense capacitors 9 × 9 µm (14 × 14 µm since R47). The mirror
+       stops at 15/2 because its pole must stay near three times the P1 crossover, and
+       the larger pair lowers that crossover. σ = 1.50 mV at tt_1v80_27 on the schematic.
      - offset row (30 seeds)
      - met, stretch row of 3 mV missed
    * - R15
@@ -489,3 +489,11 @@ Review of the drawn modulator
        removed.
      - centroid rows of int1 and int2, LVS of bias and int2
      - fixed, 0.000 µm in both
+   * - R47
+     - At ss, 1.62 V, -20 °C with MIM low, int1's common mode stuck near 1.4 V from cmfb
+       at 0 V.
+     - serious
+     - Sense capacitors 14 × 14 µm; start-up bench from the outputs at the rail, reltol
+       1e-4.
+     - cmfb_startup rows
+     - met, 16 and 18 clocks

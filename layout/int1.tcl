@@ -220,10 +220,10 @@ row ota_sw [list \
 
 # cmfb capacitors {size top bottom}, each plate dropped on metal4 to a rail below
 set caps {
-  {9 cmfb OUTP} {12 cmfb_top refresh_hp} {12 cmfb_top refresh_lp}
-  {12 cmfb_top refresh_ln} {12 cmfb_top refresh_hn} {9 cmfb OUTN}
+  {14 cmfb OUTP} {12 cmfb_top refresh_hp} {12 cmfb_top refresh_lp}
+  {12 cmfb_top refresh_ln} {12 cmfb_top refresh_hn} {14 cmfb OUTN}
 }
-foreach size {9 12} { mimcell mim$size $size $size }
+foreach size {14 12} { mimcell mim$size $size $size }
 load int1 -silent
 
 set y [expr {$ylow - 1.0}]
@@ -252,7 +252,9 @@ foreach c $caps {
 }
 set capright $x
 set k 0
-foreach net $capnets { set capy($net) [expr {$ycap - 8.5 - 1.0 * $k}]; incr k }
+# the plate tracks start 2.5 um below the largest capacitor, for the MIM's 1.2 um to metal3
+set capbottom [expr {$ycap - [tcl::mathfunc::max {*}[lmap c $caps {lindex $c 0}]] / 2.0}]
+foreach net $capnets { set capy($net) [expr {$capbottom - 2.5 - 1.0 * $k}]; incr k }
 foreach key [array names bot] {
   lassign [split $key ,] x size
   lassign $bot($key) top bottom

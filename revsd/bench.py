@@ -188,7 +188,8 @@ class Bench:
     # the 256-clock transistor run
 
     def transistors(self):
-        modulator = (ROOT / "benches" / "modulator.inc").read_text()
+        modulator = "\n".join((ROOT / "benches" / name).read_text()
+                              for name in ("modulator.inc", "start.inc"))
         modulator = "\n".join(line for line in modulator.splitlines()
                               if not line.lower().startswith(".include"))
         tokens = {"modulator": modulator, "report": ROOT / "benches" / "report.inc"}

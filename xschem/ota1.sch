@@ -163,11 +163,11 @@ C {lab_pin.sym} 2120 130 0 0 {name=l63 sim_pininfo=none lab=VSS}
 C {lab_pin.sym} 2120 100 0 0 {name=l64 sim_pininfo=none lab=VSS}
 T {w 0.42: minimum} 2160 90 0 0 0.2 0.2 {}
 T {cmfb caps} 2760 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CCP W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CCP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 -430 0 0 {name=l65 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 2800 -370 0 0 {name=l66 sim_pininfo=none lab=OUTP}
-T {9x9: senses the output common mode against the large sink gates} 2840 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CCN W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {14x14: against about 2 pF of sink gate on cmfb it passes 0.37 of an output common-mode step (ss, MIM low), so that P2 lifts cmfb to its working point before the outputs reach the rail} 2840 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CCN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2800 -280 0 0 {name=l67 sim_pininfo=none lab=cmfb}
 C {lab_pin.sym} 2800 -220 0 0 {name=l68 sim_pininfo=none lab=OUTN}
 T {as CCP} 2840 -260 0 0 0.2 0.2 {}
