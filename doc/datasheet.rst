@@ -70,8 +70,8 @@ Pins
        turned off one CLK period after PD rises and must be back when PD falls
    * - DOUT
      - digital out
-     - bitstream, 1 when the loop estimates a positive input. Valid 100 ns after CLK rises,
-       to be sampled on CLK falling
+     - bitstream, 1 when the loop estimates a positive input. It changes while CLK is high
+       and is sampled on CLK falling
    * - VDD, VSS
      - supply
      - 1.62 V to 1.98 V

@@ -105,9 +105,9 @@ First review
      - P1 rises 15 to 30 ns after CLK and the comparator takes up to 50 ns more, so DOUT
        is not valid 50 ns after CLK rises.
      - minor
-     - DOUT is valid 100 ns after CLK rises and is sampled on CLK falling.
-     - density bench sampling, the self-test SDC (dout 15 to 100 ns after CLK rises,
-       captured on CLK falling), flow bench slack
+     - DOUT is sampled on CLK falling.
+     - density bench sampling, the self-test SDC (captured on CLK falling), flow bench
+       slack
      - fixed
 
 Second review
