@@ -155,11 +155,13 @@ Characteristics
 
 The transistor figures come from one run of ``.ci/run`` on a clean clone of the commit
 "OTA1 CMFB refresh capacitors 12 x 12 um, redrawn in int1; start-up and power-up benches
-match clocks by their last four decisions". The two later clean-clone runs that the README
-names gave the same transistor figures, row by row. In these runs int1 is drawn in Magic
-and extracted with capacitance only, and every testbench that holds int1 simulates the
-extracted netlist. The other blocks are schematics with
-estimated wire loads. The model figures come from ``make window JOBS=3`` at the commit
+match clocks by their last four decisions". In that run int1 is drawn in Magic and
+extracted with capacitance only, and every testbench that holds int1 simulates the
+extracted netlist. The other blocks are schematics with estimated wire loads. The start-up
+and power-up rows come instead from the clean-clone run that the README names, with every
+block drawn and extracted and OTA1's CMFB sense capacitors at 14 × 14 µm, where the
+start-up bench starts the integrator outputs at the rail that the cmfb nodes' start
+implies. The model figures come from ``make window JOBS=3`` at the commit
 "Merge branch 'wip-model'; window generator adds modes 00 and 11 as cases that must not
 pass", which runs the model testbench at the three corners with the same circuit. Where a
 figure is given as a range over the corners, the typical column is left empty.
@@ -309,19 +311,19 @@ figure is given as a range over the corners, the typical column is left empty.
      - ≤ 1
      - extracted int1, three corners
    * - power-up from 0 V, clocks until the CMFB loops settle to 1 mV
-     - 7
+     - 5
      -
-     - 8
-     - clocks
-     - ≤ 32
-     - extracted int1, three corners
-   * - CMFB start-up from either rail, clocks to 1 mV
      - 13
-     -
-     - 16
      - clocks
      - ≤ 32
-     - extracted int1, three corners
+     - drawn leaves, three corners (ss_1v62_m20 highest)
+   * - CMFB start-up from either rail, clocks to 1 mV
+     - 14
+     -
+     - 18
+     - clocks
+     - ≤ 32
+     - drawn leaves, three corners (ff_1v98_85 from 0 V highest)
 
 Errors are magnitudes. A density error in percent of span is 100·\|Δd\|, the span being
 the 1.8 V differential input range. The offset misses the stretch target of ±3 mV at 3σ,
@@ -608,7 +610,7 @@ average counts started at different clocks. The modulator's noise does not limit
 reading, because the OTA1 noise estimate above is below a hundredth of a count.
 
 The count must start after the loop has settled from power-up or from a change of mode.
-The power-up figures above show the CMFB loops settled within 8 clocks from a dead
+The power-up figures above show the CMFB loops settled within 13 clocks from a dead
 supply.
 
 Curves

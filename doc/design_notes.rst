@@ -109,7 +109,13 @@ int1's common mode held near the top rail at slow devices and low MIM
    two starts read 64 clocks with 9 × 9 µm (the cmfb nodes held at 0 V with TEST=00, and
    an operating point with no initial condition and TEST=01); with 14 × 14 µm these two
    and the cmfb nodes at 0 V with TEST=01 and -0.6 V on the pins are within 50 mV of
-   VDD/2 by clock 10 and within 1 mV after 16 clocks.
+   VDD/2 by clock 10 and within 1 mV after 16 clocks. The 30-seed offset on the drawn
+   leaves then read σ 1.16 mV against 1.02 mV (3σ about the mean -3.32 to +3.66 mV
+   against -2.97 to +3.15 mV, the offset stretch row). The redrawn int1's extracted
+   netlist lists 77 of its 197 devices in another order, so the same seeds give its
+   devices other mismatch. On the schematics, whose order the change keeps, the 30 seeds
+   read mean -0.248 mV and σ 1.196 mV with either size of sense capacitor, and 3σ bounds
+   within 1 µV of each other (``signoff sim signoff/revsd.toml offset --schematic``).
 
 Benches
 -------
@@ -124,13 +130,15 @@ Start-up bench started from a state that a cmfb node at the rail does not give
    clocks on a loop that had settled: at the default reltol of 1e-3 the settled common
    modes stepped by 1 to 2.5 mV on single clocks, as much as the band. The bench runs at
    reltol 1e-4, where the same run drifts 47 µV and reads 18 clocks, for 2.6 times the
-   Newton iterations; 3e-4 drifted 187 and 285 µV from the two rails. One run at
-   ss_1v62_m20 from VDD then read 33 clocks, because clock 31 followed the run's only
-   three ones in a row, a history that never recurs in the reference span. Such a clock
-   has no working point to be judged against: as the drift check already does inside the
-   span, it is left out when the clock before it lies within 1 mV, since the loops' error
-   falls from clock to clock, and it counts as unsettled otherwise. The bench prints how
-   many clocks it left out (``unjudged``).
+   Newton iterations; 3e-4 drifted 187 and 285 µV from the two rails. With the drawn int1
+   of this tree, 1e-4 and 1e-5 both read 18 clocks from 0 V at ff_1v98_85, with the end
+   offsets of the common modes 7 µV apart, and 1e-5 took 1.7 times the iterations of
+   1e-4. One run at ss_1v62_m20 from VDD then read 33 clocks, because clock 31 followed
+   the run's only three ones in a row, a history that never recurs in the reference span.
+   Such a clock has no working point to be judged against: as the drift check already
+   does inside the span, it is left out when the clock before it lies within 1 mV, since
+   the loops' error falls from clock to clock, and it counts as unsettled otherwise. The
+   bench prints how many clocks it left out (``unjudged``).
 
 Transient run twice
    A deck with ``.meas`` cards and a ``.control`` block that calls ``run`` made

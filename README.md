@@ -44,10 +44,10 @@ generators, unit capacitors, pins and a row with the rail order that the script 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the commit "make test
-in two lanes that start no more runs than there are cores", with an empty HOME. Every
-configuration ended SIGNOFF PASS. The run took 38 min 46 s of wall time on 8 cores and
-215.3 CPU-minutes, as `.ci/run` printed; both are over CI's limits of 30 minutes and 160
+The figures below come from one run of `.ci/run` on a clean clone of the commit "Datasheet:
+DOUT changes while CLK is high and is sampled on CLK falling ...", with an empty HOME. Every
+configuration ended SIGNOFF PASS. The run took 43 min 16 s of wall time on 8 cores and
+247.8 CPU-minutes, as `.ci/run` printed; both are over CI's limits of 30 minutes and 160
 CPU-minutes, and the pending list says so (see "CPU of a CI run" below). Each figure names
 its view:
 
@@ -67,32 +67,33 @@ its view:
 
 | figure | limit | this run | view, corners | schematic, earlier run |
 |---|---|---|---|---|
-| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 81.9 to 83.9 dB | model, all three (ff_1v98_85 lowest) | |
-| SNDR, stretch | ≥ 84 dB | 81.9 dB, not met | model | |
+| SNDR at -6 dBFS in 1 kHz, tone on bin 67 (noise estimates from `.noise`) | ≥ 78 dB | 81.8 to 83.1 dB | model, all three (ff_1v98_85 lowest) | |
+| SNDR, stretch | ≥ 84 dB | 81.8 dB, not met | model | |
 | model against transistors, density at 0.25 V over 256 clocks | ≤ 1 % of span | 0 % at all three | model and drawn leaves | |
-| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 % (164 ones) at all three | drawn leaves | 0.27 % (164 ones) at all three |
+| ones density error at 0.25 V, 256 clocks | ≤ 1.5 % | 0.27 % (164 ones) at tt and ss, 0.34 % (163) at ff | drawn leaves | 0.27 % (164 ones) at all three |
 | the same at ss_1v62_m20 and 1.98 V | ≤ 1.5 % | 0.34 % (163 ones) | drawn leaves | 0.27 % |
-| the same on the drawn whole, from a supply ramp | ≤ 1.5 % | 0.27 to 0.34 % (164, 163, 163 ones at tt, ss, ff) | drawn whole, all three | |
+| the same on the drawn whole, from a supply ramp | ≤ 1.5 % | 0.34 % (163 ones) at all three | drawn whole, all three | |
 | transfer error at -0.6, 0 and +0.6 V | ≤ 1 % of span | 0.13 %, 0 %, 0.13 % | drawn leaves, tt_1v80_27 | |
 | TEST=10 density error against 5/8 | ≤ 2 % | 0 % at all three | drawn leaves | 0 % (160 ones) at all three |
 | TEST=01 density error, -0.6 V on the pins | ≤ 1 % of span | 0 % at all three | drawn leaves | |
-| int1 input offset, 3σ about the mean over 30 seeds, reltol 1e-4 | ±6 mV | -2.97 to +3.15 mV (mean 0.09 mV, σ 1.02 mV) | drawn leaves, tt_1v80_27 | -2.54 to +2.79 mV (σ 0.89 mV) |
-| int1 input offset, stretch | ±3 mV | -2.97 to +3.15 mV, not met | drawn leaves, tt_1v80_27 | met |
-| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.36 to 0.63 µs | drawn leaves, all three, -20 to 85 °C | 0.29 to 0.53 µs |
-| int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.36 to 0.63 µs | drawn leaves, all three, -20 to 85 °C | |
+| int1 input offset, 3σ about the mean over 30 seeds, reltol 1e-4 | ±6 mV | -3.32 to +3.66 mV (mean 0.17 mV, σ 1.16 mV) | drawn leaves, tt_1v80_27 | -2.54 to +2.79 mV (σ 0.89 mV) |
+| int1 input offset, stretch | ±3 mV | -3.32 to +3.66 mV, not met | drawn leaves, tt_1v80_27 | met |
+| int1 settling to 0.1 %, `signoff/int1.toml` | ≤ 1.5 µs | 0.39 to 0.66 µs | drawn leaves, all three, -20 to 85 °C | 0.29 to 0.53 µs |
+| int1 settling in its place, `signoff/revsd.toml` | ≤ 1.5 µs | 0.39 to 0.66 µs | drawn leaves, all three, -20 to 85 °C | |
 | OTA1 DC gain with CMFB, mid-scale | ≥ 46 dB | 51.4 to 52.4 dB | drawn leaves, all three, -20 to 85 °C | 51.4 to 52.4 dB |
-| OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.1 dB | drawn leaves, ss_1v62_m20 at 85 °C | |
+| OTA1 lowest gain across ±0.62 V a side | ≥ 40 dB (design target) | 40.5 dB | drawn leaves, ss_1v62_m20 at 85 °C | |
 | supply power, bench bias counted | ≤ 150 µW at tt | 44.4 µW (38.8 and 54.8 µW at ss and ff) | drawn leaves, all three | 43.2 µW |
-| the same on the drawn whole | | 44.7 µW (39.0 and 55.3 µW at ss and ff) | drawn whole | |
+| the same on the drawn whole | | 44.8 µW (39.0 and 55.3 µW at ss and ff) | drawn whole | |
 | supply current in power-down, entered from operation, CLK running, IBIAS off from one clock after PD rises | ≤ 0.1 µA at tt | 0.046 µA | drawn leaves, tt_1v80_27 | |
-| change of int1's and int2's differential outputs across 16 clocks of power-down, PD raised mid-P1 or mid-P2 | ≤ 5 mV | 0.057 mV and 2.89 mV | drawn leaves, tt_1v80_27 | |
+| change of int1's and int2's differential outputs across 16 clocks of power-down, PD raised mid-P1 or mid-P2 | ≤ 5 mV | 0.058 mV and 2.95 mV | drawn leaves, tt_1v80_27 | |
 | phase edges or decisions moved by a 0.5 µs PD pulse | 0 | 0 | drawn leaves, tt_1v80_27 | |
 | clocks from PD's release (mid-P2) to both CMFB loops within 1 mV | ≤ 32 clocks | 7 to 8 | drawn leaves, all three | |
 | the same, PD falling 0.5 µs before a CLK edge | ≤ 32 clocks | 8 | drawn leaves, tt_1v80_27 | |
-| accepted time points a clock, density run | ≤ 180 | 128.9 to 133.9 | drawn leaves, all three (drawn whole 137.9 to 147.8) | |
-| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 2 to 13 | drawn leaves, all three | |
-| CMFB start-up from either rail, clocks to 1 mV | ≤ 32 clocks | 12 to 30 (30 at ff_1v98_85 from VDD) | drawn leaves, all three | |
-| OTA1 lowest phase margin | ≥ 45° | 64.4° | schematic, all three, -20 to 85 °C | 64.4° |
+| accepted time points a clock, density run | ≤ 180 | 127.8 to 134.0 | drawn leaves, all three (drawn whole 136.2 to 149.1) | |
+| power-up from 0 V, clocks to 1 mV | ≤ 32 clocks | 5 to 13 | drawn leaves, all three | |
+| CMFB start-up from either rail, clocks to 1 mV, outputs starting at the other rail | ≤ 32 clocks | 14 to 18 (18 at ff_1v98_85 from 0 V) | drawn leaves, all three | |
+| the same at ss devices, 1.62 V, -20 °C, MIM and resistors low | ≤ 32 clocks | 16 and 18, from `make crossings JOBS=8` outside CI | schematic | |
+| OTA1 lowest phase margin | ≥ 45° | 63.7° | schematic, all three, -20 to 85 °C | 64.4° |
 | OTA2 lowest phase margin | ≥ 45° | 65.0° | schematic, all three, -20 to 85 °C | 65.6° |
 | OTA1 noise, 15.6 Hz to 1 kHz, input referred (estimate from `.noise`) | ≤ 12 µV | 8.3 to 9.8 µV | schematic, all three | 8.3 to 9.8 µV |
 | int2 settling to 0.1 %, `signoff/int2.toml` | ≤ 1.5 µs | 0.83 to 1.09 µs | drawn int2, all three, -20 to 85 °C | |
@@ -121,30 +122,34 @@ itself does not serve the design (their reasons start with `tool:`).
 
 | block | area | extracted wiring |
 |---|---|---|
-| int1 | 43,504 µm² | 2,455 fF |
+| int1 | 43,645 µm² | 2,514 fF |
 | int2 | 20,448 µm² | 1,167 fF |
 | comp | 7,037 µm² | 462 fF |
 | clkgen | 6,755 µm² | 445 fF |
 | ctrl | 3,153 µm² | 248 fF |
 | bias | 1,607 µm² | 132 fF |
-| revsd, the whole | 108,543 µm² (288.9 × 375.7 µm) | 5,594 fF |
+| revsd, the whole | 108,830 µm² (288.9 × 376.7 µm) | 5,653 fF |
 
 The whole is pictured in `doc/revsd_layout.png` (drawn whole) and int1 in
-`doc/int1_layout.png`. The blocks take 82,504 µm², and the whole is 1.32 times their sum
-against the goal of at most 1.4 times in `signoff/top.toml`.
+`doc/int1_layout.png`. The blocks take 82,645 µm², and the whole is 1.32 times their sum
+against the goal in `signoff/top.toml` of at most 115,506 µm², 1.398 times their sum.
 
 ### CPU of a CI run
 
 `make test` runs `signoff/revsd.toml` on all cores but two and the other configurations one
 after another on the two that are left, so that no more ngspice runs start than there are
 cores: an offset seed took 263 to 326 CPU-seconds with 23 runs started on 8 cores, and
-about 125 with 8 runs. In the run above the side lane ended 14 minutes after the start,
-revsd's rows after about 32 minutes and its faults at 38.8 minutes, the model fault last
-and alone for its last 6.7 minutes, while 2 cores stood idle from the 14th minute on. The
-long decks printed their own CPU: the 30 offset seeds 3,742 CPU-seconds (about 125 a seed), density's five runs 1,506,
-the top's three 876, testmode's three 868, shorted's three 862, transfer's three 712 and
-the entry testbench's two 332, 148 CPU-minutes in all; the model testbench's four runs, one
-core each, took 1,206 s of wall time more. The run before the two lanes, on the commit "Project
+about 125 with 8 runs. In the run of the commit "make test in two lanes that start no more
+runs than there are cores" (38 min 46 s and 215.3 CPU-minutes) the side lane ended 14
+minutes after the start, revsd's rows after about 32 minutes and its faults at 38.8
+minutes, the model fault last and alone for its last 6.7 minutes, while 2 cores stood idle
+from the 14th minute on; its long decks printed 148 CPU-minutes. In the run above they
+printed their own CPU as: the 30 offset seeds 4,660 CPU-seconds (about 155 a seed),
+density's five runs 1,392, the top's three 1,145, testmode's three 810, shorted's three
+784, transfer's three 756 and the entry testbench's two 256, 163 CPU-minutes in all; the
+model testbench's four runs took one core each besides. The start-up deck, at reltol 1e-4
+since the commit "OTA1 CMFB sense capacitors 14 x 14 um ...", prints no CPU; its six runs
+took 254 to 297 s of wall time each in this run. The run before the two lanes, on the commit "Project
 rows ordered longest run first", took 55 min 44 s and 378.5 CPU-minutes with 23 runs
 started at once. The tolerances that were tried in the offset and density decks and
 rejected are in the design notes, section "CPU of a CI run". A second clean-clone run, of the commit "Review of
@@ -179,7 +184,7 @@ block's GDS first.
 | `make selftest COUNT=4` | the transistor self-test set-up on four clocks | 43 s, exits 2 (see below) |
 | `make corners` | `signoff run signoff/revsd.toml` | not tried alone; its configuration is part of `make test` |
 | `make window` | the model testbench at the three corners, then the self-test window | not tried in this change |
-| `make crossings` | each block's shortest bench at the crossings of the ranges | not tried in this change |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, and the start-up bench at slow devices with the MIM low | 5 min 24 s (JOBS=8), in the working tree of the commit "OTA1 CMFB sense capacitors 14 x 14 um ...", not a fresh clone |
 | `make loads` | extracts the drawn top and every block and rewrites `benches/loads.inc`, the top-level wire that the block testbenches load their outputs with | not tried on a fresh clone in this change |
 
 The wall times are those of one fresh clone (`git clone`, an empty HOME, then each target in
@@ -189,7 +194,7 @@ ended with exit 0, except `make selftest COUNT=4`. There both testbenches ran, t
 count equalled the ones of DOUT in the trace (count_error = 0), and make exited non-zero
 because the pass rows of `benches/selftest.toml` cannot be met in four clocks, as intended
 for a set-up try. `make corners`, `make window` and `make crossings` were not run on a
-fresh clone in this change, for their CPU time: `make corners` is the revsd part of `make
+fresh clone, for their CPU time: `make corners` is the revsd part of `make
 test`, and `make window` runs the model testbench three times, as `make model` does once.
 
 The behavioural model is `revsd/model.py`. Its testbench simulates the blocks at one
