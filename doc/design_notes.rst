@@ -667,9 +667,8 @@ is its schematic there, int1 without wiring estimates, because the estimates now
 from its extracted layout. The offset figures are nominal runs with no mismatch. The
 32-clock offset deck and the power-up deck stand for clkgen, ctrl, comp and bias, which
 run only inside the whole modulator. The start-up row (from the cmfb nodes at 0 V and at
-VDD) runs at slow devices against the low MIM, where OTA1's common-mode loop stuck with
-the 9 × 9 µm sense capacitors (64 clocks from 0 V; see "int1's common mode held near the
-top rail at slow devices and low MIM"). Every case meets its row.
+VDD) runs at slow devices against the low MIM, the case of "int1's common mode held near
+the top rail at slow devices and low MIM". Every case meets its row.
 
 .. list-table::
    :header-rows: 1

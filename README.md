@@ -48,8 +48,11 @@ The figures below come from one run of `.ci/run` on a clean clone of the commit 
 DOUT changes while CLK is high and is sampled on CLK falling ...", with an empty HOME. Every
 configuration ended SIGNOFF PASS. The run took 43 min 16 s of wall time on 8 cores and
 247.8 CPU-minutes, as `.ci/run` printed; both are over CI's limits of 30 minutes and 160
-CPU-minutes, and the pending list says so (see "CPU of a CI run" below). Each figure names
-its view:
+CPU-minutes, and the pending list says so (see "CPU of a CI run" below). A second run, of
+the commit "README, datasheet and notes from the clean-clone run ...", whose benches
+differ only by the block loads regenerated from the larger int1, also ended SIGNOFF PASS
+everywhere, in 41 min 50 s and 249.6 CPU-minutes; its figures round as below, but for
+clkgen's lowest gap in and out of power-down, 13.3 ns. Each figure names its view:
 
 - drawn leaves: int1, int2, comp, clkgen, ctrl and bias each drawn in Magic and extracted
   with capacitance only, joined by the SPICE level `spice/revsd.sp` (`signoff/revsd.toml`,
